@@ -1,0 +1,51 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/macslew.toml
+BENCHES := slew ac wake supply follow offset noise
+
+CORNER ?= tt
+VDD ?= 1.8
+T ?= 27
+
+DEV ?= nfet
+GMID ?= 14
+L ?= 0.5
+ID ?= 20e-6
+
+# process and temperature pick the locked corner whose models, resistors and capacitors are used
+corner_name = $(strip $(if $(filter tt,$(CORNER)),tt,\
+	$(if $(filter ss ff,$(CORNER)),$(CORNER)_$(if $(filter -%,$(T)),cold,hot),\
+	$(error CORNER must be tt, ss or ff))))
+
+.PHONY: all tables size sim cmsweep test check layout model burst datasheet clean
+
+all: check
+
+tables:
+	$(PYTHON) -m macslew.tables --out build/tables
+
+size:
+	$(PYTHON) -m macslew.size --dev $(DEV) --gmid $(GMID) --l $(L) --id $(ID) --corner $(CORNER) --tables build/tables
+
+sim:
+	@set -e; for bench in $(BENCHES); do \
+		$(SIGNOFF) sim $(CONFIG) $$bench --corner $(corner_name) --at vdd=$(VDD) --at temp=$(T); \
+	done
+
+# hand-over of the input pairs, 10 mV common-mode steps at the slow cold corner
+cmsweep:
+	$(SIGNOFF) sim $(CONFIG) ac --corner ss_cold --at vicm=$$($(PYTHON) -c "print(','.join(f'{0.6 + 0.01*k:.2f}' for k in range(41)))")
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: test
+	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+		$(SIGNOFF) run $$config; \
+	done
+
+layout model burst datasheet:
+	@echo "make $@: this part of Macslew is not built yet" >&2; exit 1
+
+clean:
+	rm -rf build

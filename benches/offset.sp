@@ -1,0 +1,35 @@
+macslew offset bench, unity gain at 0.9 V, one mismatch sample a run
+.include cells/macslew_bias.spice
+.include cells/macslew_input.spice
+.include cells/macslew_classab.spice
+.include cells/macslew_comp.spice
+.include cells/macslew_pd.spice
+.include cells/macslew.spice
+
+VDD vdd 0 {vdd}
+VSS vss 0 0
+
+VIN in 0 0.9
+RIN in inp 1k
+VEN enx 0 {vdd}
+REN enx en 1k
+
+* 10 uA from a kit pmos mirror on its own supply
+VBB vbb 0 {vdd}
+IREF bref 0 10u
+XQ1 bref bref vbb vbb sky130_fd_pr__pfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XQ2 ibx bref vbb vbb sky130_fd_pr__pfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+VIB ibx ib 0
+
+XDUT vdd vss inp out out en ib macslew
+CL out 0 10p
+
+.control
+set num_threads=1
+op
+let vos_mv = (v(out) - v(inp))*1000
+echo "vos_mv = $&vos_mv"
+.endc
+
+.param vdd=1.8
+.end

@@ -1,0 +1,67 @@
+macslew supply bench, quiescent current enabled, then 100 us of power-down
+.include cells/macslew_bias.spice
+.include cells/macslew_input.spice
+.include cells/macslew_classab.spice
+.include cells/macslew_comp.spice
+.include cells/macslew_pd.spice
+.include cells/macslew.spice
+
+VDD vdd 0 {vdd}
+VSS vss 0 0
+
+VIN in 0 0.9
+RIN in inp 1k
+VEN enx 0 PWL(0 {vdd} 5u {vdd} 5.002u 0)
+REN enx en 1k
+
+* 10 uA from a kit pmos mirror on its own supply
+VBB vbb 0 {vdd}
+IREF bref 0 10u
+XQ1 bref bref vbb vbb sky130_fd_pr__pfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XQ2 ibx bref vbb vbb sky130_fd_pr__pfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+VIB ibx ib 0
+
+XDUT vdd vss inp out out en ib macslew
+CL out 0 10p
+
+.control
+set num_threads=1
+save i(vdd) i(vib) v(out)
++ @m.xdut.xab.xmp1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xab.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xdut.xab.xmp2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xab.xmn2.msky130_fd_pr__nfet_01v8_lvt[id]
+tran 5n 105u
+
+* enabled, last microsecond before the enable falls
+meas tran ivdd_on AVG i(vdd) from=4u to=5u
+let iq_ua = -ivdd_on*1e6
+echo "iq_ua = $&iq_ua"
+
+* asleep, last 2 us; the bias input current counts too
+meas tran ivdd_off AVG i(vdd) from=103u to=105u
+meas tran ibias_off AVG i(vib) from=103u to=105u
+meas tran vout_start FIND v(out) AT=103u
+meas tran vout_end FIND v(out) AT=105u
+let charge_na = abs(10p*(vout_end - vout_start)/2u)*1e9
+let ivdd_pd_na = -ivdd_off*1e9
+let ibias_pd_na = ibias_off*1e9
+echo "out_charge_na = $&charge_na"
+echo "ivdd_pd_na = $&ivdd_pd_na"
+echo "ibias_pd_na = $&ibias_pd_na"
+
+* floating devices while asleep
+meas tran float_source_p FIND @m.xdut.xab.xmp1.msky130_fd_pr__pfet_01v8_lvt[id] AT=104u
+meas tran float_source_n FIND @m.xdut.xab.xmn1.msky130_fd_pr__nfet_01v8_lvt[id] AT=104u
+meas tran float_control_p FIND @m.xdut.xab.xmp2.msky130_fd_pr__pfet_01v8_lvt[id] AT=104u
+meas tran float_control_n FIND @m.xdut.xab.xmn2.msky130_fd_pr__nfet_01v8_lvt[id] AT=104u
+
+* no figure while the load is still charging
+if charge_na < 10
+  let ipd_ua = (ivdd_pd_na + ibias_pd_na)/1000
+  echo "ipd_ua = $&ipd_ua"
+else
+  echo "power-down figure withheld, the output still charges the load"
+end
+.endc
+
+.param vdd=1.8
+.end

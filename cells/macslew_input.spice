@@ -1,0 +1,30 @@
+.subckt macslew_input VDD VSS INP INN VBN VCN VBP VCP PA NA PG NG
+
+* nmos pair
+XMN1 FR INP TN VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 22.5 uA, wide for offset and noise, lvt for headroom at ss_cold
+XMN2 FL INN TN VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to XMN1
+XMN3 TN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=40.5 L=2 ad=11.745 as=11.745 pd=81.58 ps=81.58 $ itn = 45 uA, 4.5 units
+
+* pmos pair
+XMP1 BR INP TP TP sky130_fd_pr__pfet_01v8_lvt W=30 L=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 22.5 uA, wide for offset and noise, bulk on the tail against body effect
+XMP2 BL INN TP TP sky130_fd_pr__pfet_01v8_lvt W=30 L=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ matched to XMP1
+XMP3 TP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=108 L=1 ad=31.32 as=31.32 pd=216.58 ps=216.58 $ itp = 45 uA, 4.5 units
+
+* top summing sources and cascodes
+XMP4 FL VBP VDD VDD sky130_fd_pr__pfet_01v8 W=162 L=1 ad=46.98 as=46.98 pd=324.58 ps=324.58 $ itop = 1.5 itn = 67.5 uA, 6.75 units, large area for offset
+XMP5 FR VBP VDD VDD sky130_fd_pr__pfet_01v8 W=162 L=1 ad=46.98 as=46.98 pd=324.58 ps=324.58 $ matched to XMP4
+XMP6 PA VCP FL VDD sky130_fd_pr__pfet_01v8 W=150 L=1 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ cascode, l = 1 for output resistance at ff_hot
+XMP7 PG VCP FR VDD sky130_fd_pr__pfet_01v8 W=150 L=1 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ matched to XMP6
+
+* bottom mirror, lvt at the output nmos density so na sits at ng
+XMN4 BL NA VSS VSS sky130_fd_pr__nfet_01v8_lvt W=27 L=0.5 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ 67.5 uA, 0.27 of the output nmos width
+XMN5 BR NA VSS VSS sky130_fd_pr__nfet_01v8_lvt W=27 L=0.5 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ matched to XMN4
+XMN6 NA VCN BL VSS sky130_fd_pr__nfet_01v8_lvt W=32.4 L=1 ad=9.396 as=9.396 pd=65.38 ps=65.38 $ cascode, l = 1 for output resistance, diode taken at its drain
+XMN7 NG VCN BR VSS sky130_fd_pr__nfet_01v8_lvt W=32.4 L=1 ad=9.396 as=9.396 pd=65.38 ps=65.38 $ matched to XMN6
+
+* estimated wire loads
+CWFL FL VSS 15f
+CWFR FR VSS 15f
+CWBL BL VSS 10f
+CWBR BR VSS 10f
+.ends macslew_input

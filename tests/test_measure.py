@@ -1,0 +1,373 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from macslew import measure
+from macslew.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
+
+LOW, HIGH = 0.4, 1.4
+STEP = 0.5e-9
+RAMP = 1e-9
+
+
+def square(t, edges, start=LOW):
+    # input steps with a 1 ns ramp centred on each listed edge time
+    points_t, points_v = [t[0]], [start]
+    level = start
+    for when in edges:
+        other = HIGH if level == LOW else LOW
+        points_t += [when - RAMP / 2, when + RAMP / 2]
+        points_v += [level, other]
+        level = other
+    points_t.append(t[-1])
+    points_v.append(level)
+    return np.interp(t, points_t, points_v)
+
+
+def ramp_output(t, edges, slopes, start=LOW, delay=20e-9):
+    # output slews at a fixed rate per edge, slopes in V/us
+    v = np.full_like(t, start)
+    level = start
+    for when, slope in zip(edges, slopes):
+        target = HIGH if level == LOW else LOW
+        moved = np.clip((t - when - delay) * slope * 1e6, 0, abs(target - level))
+        after = t >= when
+        v[after] = level + np.sign(target - level) * moved[after]
+        level = target
+    return v
+
+
+def exp_output(t, edges, taus, start=LOW, gain=1.0):
+    # output settles exponentially from the edge, one time constant per edge
+    v = np.full_like(t, start * gain)
+    level = start * gain
+    for when, tau in zip(edges, taus):
+        target = (HIGH if abs(level - LOW * gain) < 1e-12 else LOW) * gain
+        after = t >= when
+        v[after] = target + (level - target) * np.exp(-(t[after] - when) / tau)
+        level = target
+    return v
+
+
+def time_axis(stop):
+    return np.arange(0, stop + STEP / 2, STEP)
+
+
+def write_wave(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(f"{name:<15}" for name in names) + "\n")
+        for row in data:
+            handle.write(" " + " ".join(f"{value: .8e}" for value in row) + "\n")
+    return path
+
+
+def run_cli(capsys, *argv):
+    code = measure.main(list(argv))
+    captured = capsys.readouterr()
+    figures = {}
+    for line in captured.out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return code, figures, captured.err
+
+
+# reading
+
+
+def test_read_ngspice_file():
+    wave = measure.read_wave(CASES / "rc_follow.txt")
+    assert list(wave) == ["time", "v(en)", "v(inp)", "v(out)"]
+    assert wave["time"][0] == 0
+    assert wave["time"][-1] == pytest.approx(2.5e-6)
+    assert wave["v(inp)"][0] == pytest.approx(1.4)
+
+
+@pytest.mark.parametrize("name", ["wave_nan.txt", "wave_text.txt", "wave_columns.txt",
+                                  "wave_no_header.txt", "wave_header_only.txt", "wave_empty.txt"])
+def test_read_garbled(name):
+    with pytest.raises(MeasureError):
+        measure.read_wave(CASES / name)
+
+
+def test_read_missing(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        measure.read_wave(tmp_path / "absent.txt")
+
+
+def test_read_repeated_name(tmp_path):
+    path = tmp_path / "twice.txt"
+    path.write_text(" time v(out) v(out)\n 0 1 1\n 1 1 1\n 2 1 1\n")
+    with pytest.raises(MeasureError, match="repeated"):
+        measure.read_wave(path)
+
+
+# edges
+
+
+def test_edges_times_and_directions():
+    t = time_axis(5e-6)
+    vin = square(t, [1e-6, 3e-6, 4e-6])
+    found = measure.edges(t, vin, 0.9)
+    assert [direction for _, direction in found] == ["rise", "fall", "rise"]
+    assert [when for when, _ in found] == pytest.approx([1e-6, 3e-6, 4e-6], abs=1e-12)
+
+
+def test_edges_none():
+    t = time_axis(1e-6)
+    with pytest.raises(MeasureError, match="no input edge"):
+        measure.edges(t, np.full_like(t, 0.9), 0.9)
+
+
+def test_edges_bad_time():
+    t = time_axis(1e-6)
+    vin = square(t, [0.5e-6])
+    reversed_time = t.copy()
+    reversed_time[100], reversed_time[101] = reversed_time[101], reversed_time[100]
+    with pytest.raises(MeasureError, match="monotonic"):
+        measure.edges(reversed_time, vin, 0.9)
+    with pytest.raises(MeasureError, match="short"):
+        measure.edges(t[:2], vin[:2], 0.9)
+    broken = vin.copy()
+    broken[10] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        measure.edges(t, broken, 0.9)
+
+
+# slew
+
+
+@pytest.mark.parametrize("rise, fall", [(10.0, 20.0), (25.0, 8.0)])
+def test_slew_rise_and_fall(rise, fall):
+    t = time_axis(4e-6)
+    edges = [1e-6, 3e-6]
+    vin = square(t, edges)
+    vout = ramp_output(t, edges, [rise, fall])
+    per_edge, rise_vus, fall_vus = measure.slew_rates(t, vin, vout)
+    assert rise_vus == pytest.approx(rise, rel=1e-3)
+    assert fall_vus == pytest.approx(fall, rel=1e-3)
+    assert [direction for direction, _, _ in per_edge] == ["rise", "fall"]
+    assert [when for _, when, _ in per_edge] == pytest.approx(edges, abs=1e-12)
+
+
+@pytest.mark.parametrize("slopes", [(12.0, 30.0, 9.0, 30.0), (9.0, 30.0, 12.0, 30.0),
+                                    (30.0, 15.0, 30.0, 11.0), (30.0, 11.0, 30.0, 15.0)])
+def test_slew_worst_edge(slopes):
+    t = time_axis(8e-6)
+    edges = [1e-6, 3e-6, 5e-6, 7e-6]
+    vin = square(t, edges)
+    per_edge, rise_vus, fall_vus = measure.slew_rates(t, vin, ramp_output(t, edges, slopes))
+    assert [value for _, _, value in per_edge] == pytest.approx(slopes, rel=1e-3)
+    assert rise_vus == pytest.approx(min(slopes[0], slopes[2]), rel=1e-3)
+    assert fall_vus == pytest.approx(min(slopes[1], slopes[3]), rel=1e-3)
+
+
+def test_slew_uses_output_step():
+    # an output that reaches only 0.9 of the input step keeps 20-80% on its own levels
+    t = time_axis(4e-6)
+    edges = [1e-6, 3e-6]
+    tau = 50e-9
+    vout = exp_output(t, edges, [tau, tau], gain=0.9)
+    _, rise_vus, fall_vus = measure.slew_rates(t, square(t, edges), vout)
+    expected = 0.6 * 0.9 / (tau * math.log(4)) * 1e-6
+    assert rise_vus == pytest.approx(expected, rel=5e-3)
+    assert fall_vus == pytest.approx(expected, rel=5e-3)
+
+
+def test_slew_dead_or_inverted_output():
+    t = time_axis(4e-6)
+    edges = [1e-6, 3e-6]
+    vin = square(t, edges)
+    with pytest.raises(MeasureError, match="output moves"):
+        measure.slew_rates(t, vin, np.full_like(t, 0.9))
+    with pytest.raises(MeasureError, match="output moves"):
+        measure.slew_rates(t, vin, 1.8 - vin)
+
+
+def test_slew_needs_both_directions():
+    t = time_axis(2e-6)
+    vin = square(t, [1e-6])
+    with pytest.raises(MeasureError, match="no fall"):
+        measure.slew_rates(t, vin, ramp_output(t, [1e-6], [10.0]))
+
+
+# settling
+
+
+def settle_time(tau, step=1.0, tol=1e-3):
+    return tau * math.log(step / tol)
+
+
+@pytest.mark.parametrize("taus", [(40e-9, 80e-9), (80e-9, 40e-9)])
+def test_settling_rise_and_fall(taus):
+    t = time_axis(4e-6)
+    edges = [1e-6, 3e-6]
+    per_edge, worst = measure.settling_times(t, square(t, edges), exp_output(t, edges, taus))
+    expected = [settle_time(tau) for tau in taus]
+    assert [value for _, _, value in per_edge] == pytest.approx(expected, rel=5e-3)
+    assert [direction for direction, _, _ in per_edge] == ["rise", "fall"]
+    assert worst == pytest.approx(max(expected), rel=5e-3)
+
+
+@pytest.mark.parametrize("taus", [(60e-9, 30e-9, 40e-9, 30e-9), (40e-9, 30e-9, 60e-9, 30e-9)])
+def test_settling_worst_edge(taus):
+    t = time_axis(8e-6)
+    edges = [1e-6, 3e-6, 5e-6, 7e-6]
+    per_edge, worst = measure.settling_times(t, square(t, edges), exp_output(t, edges, taus))
+    assert [value for _, _, value in per_edge] == pytest.approx([settle_time(tau) for tau in taus], rel=5e-3)
+    assert worst == pytest.approx(settle_time(60e-9), rel=5e-3)
+
+
+def test_settling_tolerance():
+    t = time_axis(4e-6)
+    edges = [1e-6, 3e-6]
+    vout = exp_output(t, edges, [50e-9, 50e-9])
+    _, worst = measure.settling_times(t, square(t, edges), vout, tol=10e-3)
+    assert worst == pytest.approx(settle_time(50e-9, tol=10e-3), rel=5e-3)
+
+
+def test_settling_not_settled():
+    # slewing at 0.45 V/us the output is still moving when the next edge comes
+    t = time_axis(4e-6)
+    edges = [1e-6, 3e-6]
+    with pytest.raises(MeasureError, match="does not settle"):
+        measure.settling_times(t, square(t, edges), ramp_output(t, edges, [0.45, 0.45]))
+
+
+def test_settling_dead_output():
+    t = time_axis(4e-6)
+    edges = [1e-6, 3e-6]
+    with pytest.raises(MeasureError, match="output moves"):
+        measure.settling_times(t, square(t, edges), np.full_like(t, LOW))
+
+
+def test_settling_ngspice_rc():
+    wave = measure.read_wave(CASES / "rc_follow.txt")
+    keep = wave["time"] >= 0.21e-6
+    per_edge, worst = measure.settling_times(wave["time"][keep], wave["v(inp)"][keep], wave["v(out)"][keep])
+    tau, ramp = 50e-9, 10e-9
+    expected = tau * math.log(tau / ramp * (math.exp(ramp / tau) - 1) / 1e-3) - ramp / 2
+    assert [direction for direction, _, _ in per_edge] == ["rise", "fall"]
+    assert [value for _, _, value in per_edge] == pytest.approx([expected, expected], rel=2e-3)
+
+
+# wake
+
+
+def wake_output(t, enable, tau, final=0.9):
+    return np.where(t > enable, final * (1 - np.exp(-(t - enable) / tau)), 0.0)
+
+
+def test_wake_single():
+    t = time_axis(5e-6)
+    ven = np.where(t >= 1e-6, 1.8, 0.0)
+    value = measure.wake_time(t, ven, wake_output(t, 1e-6, 100e-9))
+    assert value == pytest.approx(100e-9 * math.log(0.9 / 10e-3), rel=5e-3)
+
+
+@pytest.mark.parametrize("taus", [(100e-9, 200e-9), (200e-9, 100e-9)])
+def test_wake_worst_output(taus):
+    t = time_axis(5e-6)
+    ven = np.where(t >= 1e-6, 1.8, 0.0)
+    outputs = [wake_output(t, 1e-6, tau) for tau in taus]
+    value = measure.wake_time(t, ven, outputs)
+    assert value == pytest.approx(200e-9 * math.log(0.9 / 10e-3), rel=5e-3)
+
+
+def test_wake_failures():
+    t = time_axis(5e-6)
+    ven = np.where(t >= 1e-6, 1.8, 0.0)
+    with pytest.raises(MeasureError, match="EN never rises"):
+        measure.wake_time(t, np.zeros_like(t), wake_output(t, 1e-6, 100e-9))
+    with pytest.raises(MeasureError, match="does not settle"):
+        measure.wake_time(t, ven, wake_output(t, 4.93e-6, 30e-9))
+    with pytest.raises(MeasureError, match="never leaves"):
+        measure.wake_time(t, ven, np.full_like(t, 0.9))
+
+
+# command line
+
+
+def test_cli_slew(tmp_path, capsys):
+    t = time_axis(4e-6)
+    edges = [1e-6, 3e-6]
+    path = write_wave(tmp_path / "slew.txt", {"time": t, "v(inp)": square(t, edges),
+                                              "v(out)": ramp_output(t, edges, [10.0, 20.0])})
+    code, figures, _ = run_cli(capsys, "slew", str(path))
+    assert code == 0
+    assert set(figures) == {"rise_vus", "fall_vus", "edge1_rise_vus", "edge2_fall_vus"}
+    assert figures["rise_vus"] == pytest.approx(10.0, rel=1e-3)
+    assert figures["fall_vus"] == pytest.approx(20.0, rel=1e-3)
+
+
+def test_cli_follow_counts_edges_after_enable(capsys):
+    # the input falls at 0.05 us before EN rises at 0.2 us; that edge must not count
+    code, figures, _ = run_cli(capsys, "follow", str(CASES / "rc_follow.txt"))
+    assert code == 0
+    assert set(figures) == {"settle_ns", "settle_rise_ns", "settle_fall_ns"}
+    assert figures["settle_ns"] == pytest.approx(345.47, rel=2e-3)
+
+
+def test_cli_follow_worst_direction(tmp_path, capsys):
+    t = time_axis(5e-6)
+    edges = [2e-6, 4e-6]
+    columns = {"time": t, "v(en)": np.where(t >= 0.5e-6, 1.8, 0.0), "v(inp)": square(t, edges),
+               "v(out)": exp_output(t, edges, [30e-9, 70e-9])}
+    code, figures, _ = run_cli(capsys, "follow", str(write_wave(tmp_path / "follow.txt", columns)))
+    assert code == 0
+    assert figures["settle_rise_ns"] == pytest.approx(settle_time(30e-9) * 1e9, rel=5e-3)
+    assert figures["settle_fall_ns"] == pytest.approx(settle_time(70e-9) * 1e9, rel=5e-3)
+    assert figures["settle_ns"] == figures["settle_fall_ns"]
+
+
+def test_cli_wake_from_signoff_dir(tmp_path, capsys, monkeypatch):
+    t = time_axis(5e-6)
+    columns = {"time": t, "v(en)": np.where(t >= 1e-6, 1.8, 0.0),
+               "v(out)": wake_output(t, 1e-6, 100e-9), "v(out_b)": wake_output(t, 1e-6, 150e-9)}
+    write_wave(tmp_path / "wake.txt", columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    code, figures, _ = run_cli(capsys, "wake")
+    assert code == 0
+    assert set(figures) == {"wake_us", "wake_out_us", "wake_out_b_us"}
+    assert figures["wake_out_us"] == pytest.approx(0.1 * math.log(90), rel=5e-3)
+    assert figures["wake_us"] == pytest.approx(0.15 * math.log(90), rel=5e-3)
+
+
+def test_cli_missing_column(tmp_path, capsys):
+    t = time_axis(4e-6)
+    path = write_wave(tmp_path / "slew.txt", {"time": t, "v(inp)": square(t, [1e-6, 3e-6])})
+    code, figures, err = run_cli(capsys, "slew", str(path))
+    assert code != 0
+    assert figures == {}
+    assert "v(out)" in err
+
+
+def test_cli_missing_file(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    code, figures, err = run_cli(capsys, "follow")
+    assert code != 0
+    assert figures == {}
+    assert "follow.txt" in err
+
+
+def test_cli_no_signoff_dir(capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    code, figures, err = run_cli(capsys, "wake")
+    assert code != 0
+    assert "SIGNOFF_DIR" in err
+
+
+def test_cli_garbled_process():
+    result = subprocess.run([sys.executable, "-m", "macslew.measure", "slew", str(CASES / "wave_nan.txt")],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "non-finite" in result.stderr
