@@ -115,3 +115,14 @@ Second review of the plan
        to the VDD current. The planted fault ``ibias_switch_closed`` ties the
        switch gate to VDD. At ff_hot the VDD current alone then reads 0.15 uA,
        and the sum 10.2 uA, so the row fails as it must.
+
+Runs still to come
+------------------
+
+Every run named above exists now and runs at the five locked corners, except
+these, which come with the corner closure and the layout: the table of every
+device's terminal voltages and leakage in power-down (R3), a pole-zero run of
+the broken loop (R5), the supply bench with 5 us against 20 us of power-down
+(R8), and the configuration of kind analog on the drawn amplifier (R7). The
+corner crossings outside the locked corners (slow and cold at high supply,
+fast and hot at low supply, passives against transistors) are not run yet.
