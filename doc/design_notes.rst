@@ -2,10 +2,15 @@ Design notes
 ============
 
 These notes record each failure met while the first transistor-level version
-was brought up, with its cause and fix. Every figure is a schematic figure
-from ``signoff sim signoff/macslew.toml BENCH --corner CORNER`` on the cells
-of that moment. Three rows missed a limit on the way, and each attempt at them
-is recorded with the figure before and after.
+was brought up, with its cause and fix. Every figure is a schematic figure on
+the cells of that moment. Row figures come from
+``signoff sim signoff/macslew.toml BENCH --corner CORNER``. Operating-point
+figures (device currents, Vsg, Vds against Vdsat) come from a plain ngspice
+``.op`` of the unity-gain buffer at 0.9 V or 0.2 V at that corner, a scratch
+deck that is not kept in the project. The ac bench now prints the same
+operating-point margins. The DC gain row and the two stretch rows missed their
+limits on the way, and each attempt at them is recorded with the figure before
+and after.
 
 Quiescent current above budget
 ------------------------------
@@ -15,7 +20,8 @@ output pair against the planned 250 uA. The class-AB loop sets the output
 current through the ratio of the 15 uA diode stacks to the output devices, and
 the series switch drop and the output devices' larger Vds put the real ratio
 above the width ratio. Widening the stack devices that copy the output pair
-(XMP3 and XMN5 of the class-AB block) by 1.36 gave 495 uA (op at tt). After
+(XMP3 and XMN5 of the class-AB block) by 1.36 gave 495 uA (.op at tt).
+The limit of 600 uA was met throughout, so this is a budget note. After
 the later resizing of the output pair the supply bench reads 440.5 uA at tt,
 with about 206 uA in the output pair.
 
@@ -84,7 +90,7 @@ Offset and noise (stretch rows)
      - Before (tt)
      - After (tt)
    * - 1
-     - Output NMOS and bottom mirror widened (see the DC gain note)
+     - The four DC gain attempts and the stack diode retuning above
      - 5.91 mV, 19.9 nV/rtHz
      - 5.62 mV, 20.3 nV/rtHz
    * - 2

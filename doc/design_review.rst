@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any device was sized, and the cases below were
 worked by hand against its budgets. Each row names the run that now covers the
 case. The figures quoted are schematic figures from ``signoff sim`` runs of the
-named bench at the named corner, on the cells as committed with the first
-transistor-level bring-up.
+named bench at the named corner, on the cells of the first transistor-level
+version. Those that are row figures (71.2 dB, 66.8 degrees) were the same in
+the ``signoff run`` of the clean-clone CI run.
 
 Findings on the plan
 --------------------
@@ -119,8 +120,11 @@ Second review of the plan
 Runs still to come
 ------------------
 
-Every run named above exists now and runs at the five locked corners, except
-these, which come with the corner closure and the layout: the table of every
+Every bench named above exists now. In ``signoff run`` the slew, ac, wake,
+follow and noise benches run at the five locked corners, the supply bench at
+tt and ff_hot (the corners of its rows) and the offset bench at tt with 30
+samples. ``make cmsweep`` runs at ss_cold only, by hand. These runs are not
+built yet and come with the corner closure and the layout: the table of every
 device's terminal voltages and leakage in power-down (R3), a pole-zero run of
 the broken loop (R5), the supply bench with 5 us against 20 us of power-down
 (R8), and the configuration of kind analog on the drawn amplifier (R7). The

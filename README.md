@@ -45,7 +45,8 @@ on a clean clone of the first transistor-level version. Every figure is a
 schematic figure (hand-written SPICE with junction areas and estimated wire
 loads). The amplifier is not drawn yet, so no figure is extracted, and the
 slew, bandwidth and phase margin rows stand open for their extracted runs.
-The verdict of that run was SIGNOFF OPEN.
+The verdict of that run was SIGNOFF OPEN. Where a row runs over the
+common-mode grid, the figure given is the least over the grid.
 
 | Row | Limit | Worst figure | Corner | Typical (tt) | Source |
 |---|---|---|---|---|---|
