@@ -41,6 +41,9 @@ let source_n_ua = @m.xdut.xab.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]*1e6
 let control_p_ua = @m.xdut.xab.xmp2.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
 let control_n_ua = @m.xdut.xab.xmn2.msky130_fd_pr__nfet_01v8_lvt[id]*1e6
 let output_ua = @m.xdut.xab.xmn6.msky130_fd_pr__nfet_01v8_lvt[id]*1e6
+let vfp_sink_margin_v = @m.xdut.xab.xmn3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xab.xmn3.msky130_fd_pr__nfet_01v8[vdsat]
+let vfp_stack_ua = @m.xdut.xab.xmn3.msky130_fd_pr__nfet_01v8[id]*1e6
+let vfn_stack_ua = @m.xdut.xab.xmp5.msky130_fd_pr__pfet_01v8[id]*1e6
 echo "pg_source_margin_v = $&pg_source_margin_v"
 echo "pg_cascode_margin_v = $&pg_cascode_margin_v"
 echo "pa_pg_mv = $&pa_pg_mv"
@@ -50,6 +53,9 @@ echo "float_source_n_ua = $&source_n_ua"
 echo "float_control_p_ua = $&control_p_ua"
 echo "float_control_n_ua = $&control_n_ua"
 echo "output_quiescent_ua = $&output_ua"
+echo "vfp_sink_margin_v = $&vfp_sink_margin_v"
+echo "vfp_stack_ua = $&vfp_stack_ua"
+echo "vfn_stack_ua = $&vfn_stack_ua"
 
 save v(out)
 ac dec 40 1 1G

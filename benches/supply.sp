@@ -26,7 +26,7 @@ CL out 0 10p
 
 .control
 set num_threads=1
-save i(vdd) i(vib) v(out)
+save i(vdd) i(vib) v(vdd) v(out) v(ib) v(xdut.ibin)
 + @m.xdut.xab.xmp1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xab.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
 + @m.xdut.xab.xmp2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xab.xmn2.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 5n 105u
@@ -35,6 +35,15 @@ tran 5n 105u
 meas tran ivdd_on AVG i(vdd) from=4u to=5u
 let iq_ua = -ivdd_on*1e6
 echo "iq_ua = $&iq_ua"
+
+* bias input switch drop and what is left for the outside source
+meas tran vsupply FIND v(vdd) AT=4.5u
+meas tran vibias FIND v(ib) AT=4.5u
+meas tran vibin FIND v(xdut.ibin) AT=4.5u
+let ibias_switch_mv = (vibias - vibin)*1000
+let ibias_headroom_v = vsupply - vibias
+echo "ibias_switch_mv = $&ibias_switch_mv"
+echo "ibias_headroom_v = $&ibias_headroom_v"
 
 * asleep, last 2 us; the bias input current counts too
 meas tran ivdd_off AVG i(vdd) from=103u to=105u

@@ -11,7 +11,7 @@ XMB3C VBP VCP PB VDD sky130_fd_pr__pfet_01v8 W=24 L=0.5 ad=6.96 as=6.96 pd=48.58
 
 * pmos cascode gate
 XMB4 VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=9 L=2 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 10 uA
-XMB5 VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ narrow, so vsg is one vdsat above the sources' vsg
+XMB5 VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 W=2.2 L=1 ad=0.638 as=0.638 pd=5.38 ps=5.38 $ narrow, so vsg is one vdsat above the sources' vsg
 
 * nmos cascode gate
 XMB6 VCN VBP VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 10 uA

@@ -3,12 +3,27 @@
 * enable buffer
 XMN1 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 XMP1 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum inverter
-XMN2 ENI ENB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the switch and clamp gates
-XMP2 ENI ENB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the switch and clamp gates
+XMN2 ENS ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives only the bias input switch
+XMP2 ENS ENB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives only the bias input switch
 
-* precharge one-shot
-XMP3 DL ENB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ starved pull-up, about 1 uA into the delay capacitor
-XMN3 DL ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets the delay node while asleep
+* bias detector
+* A copy of the reference diode pulls DET low against a weak pull-up while the
+* bias current flows, so a missing or late bias holds the core in power-down.
+XMN14 DET IBIN VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=2 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ half the reference, 5 uA against the pull-up
+XMP12 DET ENB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-up, well under 5 uA at every corner
+XMN15 DET ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds det low while asleep
+
+* core enable, eni = en and bias present
+XMP13 ENX ENB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nor, series pmos twice the inverter width
+XMP14 ENI DET ENX VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nor, series pmos twice the inverter width
+XMN16 ENI ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nor
+XMN17 ENI DET VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nor
+XMN18 ENIB ENI VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the vss clamps
+XMP15 ENIB ENI VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the vss clamps
+
+* precharge one-shot, started by eni
+XMP3 DL ENIB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ starved pull-up, about 1 uA into the delay capacitor
+XMN3 DL ENIB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets the delay node while asleep
 XCD DL VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 0.2 pF, about 200 ns with XMP3
 XMN4 DLB DL VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 XMP4 DLB DL VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum inverter
@@ -18,16 +33,16 @@ XMP5 PREB ENI VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58
 XMP6 PREB DLB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nand of eni and the delayed low
 
 * bias input switch and precharge boost
-XMN7 IBIAS ENI IBIN VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ passes 10 uA with a small drop
-XMP7 IBIN PREB VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 30 uA extra into the reference while preb is low
+XMN7 IBIAS ENS IBIN VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide lvt, a few mV at 10 uA with its source at the reference diode
+XMP7 IBIN PREB VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 15 to 50 uA extra into the reference while preb is low
 
 * clamps to vss
-XMN8 IBIN ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ svt, leaks well under 1 nA when off
-XMN9 VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ svt clamp
-XMN10 VCN ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ svt clamp
-XMN11 VFN ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ svt clamp
-XMN12 NG ENB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ svt clamp, discharges the nmos miller capacitor
-XMN13 NA ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ svt clamp
+XMN8 IBIN ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follows en alone, so the detector can see the bias arrive
+XMN9 VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follows en alone, on eni it would sink the arriving bias through the filter resistor
+XMN10 VCN ENIB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ svt clamp
+XMN11 VFN ENIB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ svt clamp
+XMN12 NG ENIB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ svt clamp, discharges the nmos miller capacitor
+XMN13 NA ENIB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ svt clamp
 
 * clamps to vdd
 XMP8 VBP ENI VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ svt clamp
