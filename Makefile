@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/macslew.toml
-BENCHES := slew ac wake supply follow offset noise
+BENCHES := slew ac wake supply follow offset noise nobias
 
 CORNER ?= tt
 VDD ?= 1.8
@@ -17,7 +17,7 @@ corner_name = $(strip $(if $(filter tt,$(CORNER)),tt,\
 	$(if $(filter ss ff,$(CORNER)),$(CORNER)_$(if $(filter -%,$(T)),cold,hot),\
 	$(error CORNER must be tt, ss or ff))))
 
-.PHONY: all tables size sim cmsweep test check layout model burst datasheet clean
+.PHONY: all tables size sim op cmsweep crossings offset300 test check layout model burst datasheet clean
 
 all: check
 
@@ -32,9 +32,21 @@ sim:
 		$(SIGNOFF) sim $(CONFIG) $$bench --corner $(corner_name) --at vdd=$(VDD) --at temp=$(T); \
 	done
 
+# device currents and margins, schematic only because extraction renumbers the devices
+op:
+	$(SIGNOFF) sim benches/op.toml op --schematic --corner tt,ss_cold,sf_cold,fs_hot,ff_hot --at vicm=0.2,0.9,$(VDD)-0.2 --out build/op
+
 # hand-over of the input pairs, 10 mV common-mode steps at the slow cold corner
 cmsweep:
 	$(SIGNOFF) sim $(CONFIG) ac --corner ss_cold --at vicm=$$($(PYTHON) -c "print(','.join(f'{0.6 + 0.01*k:.2f}' for k in range(41)))")
+
+# ac, slew and the missing bias at the 32 crossings of process, supply, temperature and passives
+crossings:
+	$(PYTHON) -m macslew.crossings
+
+# offset spread against the stretch row, 300 fixed-seed samples
+offset300:
+	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 300 --out build/offset300
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -30,32 +30,14 @@ CL out 0 10p
 .control
 set num_threads=1
 
-* operating point: top stack headroom and the floating pair balance
+* operating point: floating pair balance and vfp headroom
 op
-let pg_source_margin_v = @m.xdut.xin.xmp5.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xin.xmp5.msky130_fd_pr__pfet_01v8[vdsat]
-let pg_cascode_margin_v = @m.xdut.xin.xmp7.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xin.xmp7.msky130_fd_pr__pfet_01v8[vdsat]
 let pa_pg_mv = (v(xdut.pa) - v(xdut.pg))*1000
 let na_ng_mv = (v(xdut.na) - v(xdut.ng))*1000
-let source_p_ua = @m.xdut.xab.xmp1.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
-let source_n_ua = @m.xdut.xab.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]*1e6
-let control_p_ua = @m.xdut.xab.xmp2.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
-let control_n_ua = @m.xdut.xab.xmn2.msky130_fd_pr__nfet_01v8_lvt[id]*1e6
-let output_ua = @m.xdut.xab.xmn6.msky130_fd_pr__nfet_01v8_lvt[id]*1e6
-let vfp_sink_margin_v = @m.xdut.xab.xmn3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xab.xmn3.msky130_fd_pr__nfet_01v8[vdsat]
-let vfp_stack_ua = @m.xdut.xab.xmn3.msky130_fd_pr__nfet_01v8[id]*1e6
-let vfn_stack_ua = @m.xdut.xab.xmp5.msky130_fd_pr__pfet_01v8[id]*1e6
-echo "pg_source_margin_v = $&pg_source_margin_v"
-echo "pg_cascode_margin_v = $&pg_cascode_margin_v"
+let vfp_v = v(xdut.vfp)
 echo "pa_pg_mv = $&pa_pg_mv"
 echo "na_ng_mv = $&na_ng_mv"
-echo "float_source_p_ua = $&source_p_ua"
-echo "float_source_n_ua = $&source_n_ua"
-echo "float_control_p_ua = $&control_p_ua"
-echo "float_control_n_ua = $&control_n_ua"
-echo "output_quiescent_ua = $&output_ua"
-echo "vfp_sink_margin_v = $&vfp_sink_margin_v"
-echo "vfp_stack_ua = $&vfp_stack_ua"
-echo "vfn_stack_ua = $&vfn_stack_ua"
+echo "vfp_v = $&vfp_v"
 
 save v(out)
 ac dec 40 1 1G

@@ -27,19 +27,11 @@ CL out 0 10p
 
 .control
 set num_threads=1
-save v(inp) v(out) @m.xdut.xin.xmn4.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xin.xmn6.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(inp) v(out)
 tran 1n 5u
 set wr_singlescale
 set wr_vecnames
 wrdata slew.txt v(inp) v(out)
-
-* bottom mirror input and cascode during the fall
-meas tran mirror_min MIN @m.xdut.xin.xmn4.msky130_fd_pr__nfet_01v8_lvt[id] from=3u to=3.6u
-meas tran cascode_min MIN @m.xdut.xin.xmn6.msky130_fd_pr__nfet_01v8_lvt[id] from=3u to=3.6u
-let mirror_ua = mirror_min*1e6
-let cascode_ua = cascode_min*1e6
-echo "fall_mirror_min_ua = $&mirror_ua"
-echo "fall_cascode_min_ua = $&cascode_ua"
 .endc
 
 .param vdd=1.8

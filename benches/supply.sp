@@ -27,8 +27,6 @@ CL out 0 10p
 .control
 set num_threads=1
 save i(vdd) i(vib) v(vdd) v(out) v(ib) v(xdut.ibin)
-+ @m.xdut.xab.xmp1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xab.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.xdut.xab.xmp2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xab.xmn2.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 5n 105u
 
 * enabled, last microsecond before the enable falls
@@ -56,12 +54,6 @@ let ibias_pd_na = ibias_off*1e9
 echo "out_charge_na = $&charge_na"
 echo "ivdd_pd_na = $&ivdd_pd_na"
 echo "ibias_pd_na = $&ibias_pd_na"
-
-* floating devices while asleep
-meas tran float_source_p FIND @m.xdut.xab.xmp1.msky130_fd_pr__pfet_01v8_lvt[id] AT=104u
-meas tran float_source_n FIND @m.xdut.xab.xmn1.msky130_fd_pr__nfet_01v8_lvt[id] AT=104u
-meas tran float_control_p FIND @m.xdut.xab.xmp2.msky130_fd_pr__pfet_01v8_lvt[id] AT=104u
-meas tran float_control_n FIND @m.xdut.xab.xmn2.msky130_fd_pr__nfet_01v8_lvt[id] AT=104u
 
 * no figure while the load is still charging
 if charge_na < 10

@@ -17,14 +17,8 @@ XMP6 PA VCP FL VDD sky130_fd_pr__pfet_01v8 W=150 L=1 ad=43.5 as=43.5 pd=300.58 p
 XMP7 PG VCP FR VDD sky130_fd_pr__pfet_01v8 W=150 L=1 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ matched to XMP6
 
 * bottom mirror, lvt at the output nmos density so na sits at ng
-XMN4 BL NA VSS VSS sky130_fd_pr__nfet_01v8_lvt W=27 L=0.5 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ 67.5 uA, 0.27 of the output nmos width
-XMN5 BR NA VSS VSS sky130_fd_pr__nfet_01v8_lvt W=27 L=0.5 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ matched to XMN4
+XMN4 BL NA VSS VSS sky130_fd_pr__nfet_01v8_lvt W=40.5 L=0.75 ad=11.745 as=11.745 pd=81.58 ps=81.58 $ w/l 0.27 of the output nmos so na sits at ng, l = 0.75 for matching
+XMN5 BR NA VSS VSS sky130_fd_pr__nfet_01v8_lvt W=40.5 L=0.75 ad=11.745 as=11.745 pd=81.58 ps=81.58 $ matched to XMN4
 XMN6 NA VCN BL VSS sky130_fd_pr__nfet_01v8_lvt W=32.4 L=1 ad=9.396 as=9.396 pd=65.38 ps=65.38 $ cascode, l = 1 for output resistance, diode taken at its drain
 XMN7 NG VCN BR VSS sky130_fd_pr__nfet_01v8_lvt W=32.4 L=1 ad=9.396 as=9.396 pd=65.38 ps=65.38 $ matched to XMN6
-
-* estimated wire loads
-CWFL FL VSS 15f
-CWFR FR VSS 15f
-CWBL BL VSS 10f
-CWBR BR VSS 10f
 .ends macslew_input

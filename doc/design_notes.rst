@@ -120,3 +120,223 @@ A ``meas noise`` on the input-referred spectrum found nothing in ngspice, and
 indexing the spectrum of a one-point sweep failed because ngspice stores it as
 a scalar. The noise bench runs a one-point ``.noise`` at 1 MHz and reads the
 scalar directly.
+
+Class-AB stack headroom at slow PMOS and cold
+---------------------------------------------
+
+The corner lock moved to sf_cold (slow PMOS, fast NMOS, -40 C, 1.62 V, low
+passives), where the first version had 46.2 degrees of phase margin at a
+0.6 V common mode. The operating point there showed the cause. VFP sat at
+15 mV, so the stack sink XMN3 was in triode (Vds - Vdsat = -0.085 V) and
+carried 3.5 uA instead of 15 uA. The floating control PMOS XMP2 carried 3.2 uA
+and the output pair 53 uA instead of about 200 uA, and the output pole fell
+with its transconductance.
+
+In equilibrium the stack gives VFP = VDD - Vsg(output PMOS) - Vsg(floating
+PMOS), so only those two gate voltages set the sink's headroom. Two things
+raised the floating device's Vsg. Its body was on VDD while its source sat
+near PG, about 0.8 V lower, and it ran at about 2.2 uA/um at L = 0.5.
+A DC sweep of pfet_01v8_lvt at sf and -40 C (Vsd 0.82 V) gave these Vsg
+values:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Current density
+     - L = 0.35
+     - L = 0.5
+     - L = 1
+     - L = 2
+   * - 0.1 uA/um
+     - 0.52 V
+     - 0.64 V
+     - 0.73 V
+     - 0.79 V
+   * - 0.3 uA/um
+     - 0.58 V
+     - 0.70 V
+     - 0.79 V
+     - 0.86 V
+   * - 1 uA/um
+     - 0.65 V
+     - 0.78 V
+     - 0.88 V
+     - 0.97 V
+   * - 2.5 uA/um
+     - 0.72 V
+     - 0.85 V
+     - 0.97 V
+     - 1.09 V
+
+The floating PMOS devices (XMP1, XMP2) and the stack diode that copies them
+(XMP4) now sit in wells tied to their own sources, at L = 0.35 and about
+0.4 uA/um. The output PMOS keeps its density, because the top summing stack
+above PG needs its Vsg at fs_hot. Each step was run with the ac bench and an
+operating-point deck at the locked corners (the operating-point prints are now
+``make op``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 27 27
+
+   * - Attempt
+     - Change
+     - sf_cold before
+     - sf_cold after
+   * - 1
+     - Wells of XMP1, XMP2 and XMP4 on their sources
+     - VFP 15 mV, stack 3.5 uA, output 53 uA (0.6 V)
+     - VFP 41 mV, stack 7.9 uA, output 80 uA (0.6 V); phase margin not run
+   * - 2
+     - XMP1 and XMP2 from 10/0.5 to 30/0.5, XMP4 from 6.67/0.5 to 18/0.5
+     - as above
+     - VFP 65 mV, stack 10.7 uA, output 108 uA (0.6 V); phase margin not run
+   * - 3
+     - The same three devices at L = 0.35
+     - as above
+     - VFP 145 mV, stack 13.7 uA, output 129 uA (0.6 V); least phase margin
+       66.3 degrees over 0.2, 0.4, 0.6, 0.8, 0.9, 1.0, 1.2 and 1.42 V
+   * - 4
+     - XMP1 and XMP2 to 60/0.35, XMP4 to 36/0.35
+     - as above
+     - VFP 182 mV and sink margin 81 mV (0.9 V), stack 14.0 uA, output
+       140 uA; least phase margin 66.0 degrees over the 17-point grid
+       (1.42 V)
+
+The later bottom-mirror change for offset (below) lowered the least phase
+margin at sf_cold to 64.3 degrees. Short-channel effects are strong at
+L = 0.35, and the diode XMP4 runs at a smaller Vsd than XMP2, so the
+class-AB loop no longer copies current densities exactly. The output-pair
+quiescent current at 0.9 V reads 250 uA at tt, 140 uA at sf_cold and ss_cold
+and 347 uA at ff_hot. That is within a factor of two of tt, and the
+quiescent-current row is judged at tt only.
+
+DC gain at fs_hot
+-----------------
+
+At fs_hot (fast PMOS, 85 C, 1.62 V) the gain was 65.56 dB at a 0.2 V common
+mode, because the output PMOS Vsg left the PG-side top source and cascode only
+35 mV and 32 mV above Vdsat.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 50 22 22
+
+   * - Attempt
+     - Change
+     - Least gain before
+     - Least gain after
+   * - 1
+     - Class-AB stack change above (the output PMOS now runs at a slightly
+       higher Vsg)
+     - 65.56 dB
+     - 70.70 dB (fs_hot, 0.2 V)
+   * - 2
+     - Cascode gate diode XMB5 from 3/1 to 2.2/1, so the top source gets
+       more Vds (margin 37 to 71 mV) and the cascode less (104 to 67 mV)
+     - 70.70 dB
+     - 70.98 dB
+   * - 3
+     - Bottom mirror change for offset (below)
+     - 70.98 dB
+     - 72.04 dB
+
+With 30 mismatch samples at fs_hot and 0.2 V the least gain was 67.2 dB
+(``dc_gain_mismatch``, after attempt 2). At 0.2 V the output NMOS has only
+79 mV of Vds above Vdsat at fs_hot, which limits the second stage's gain.
+
+Missing bias current
+--------------------
+
+With EN high and no bias current the class-AB stacks carry nothing, so PG and
+NG are held by nothing. The missing-bias bench (``nobias``) ramps the supply
+in 10 us with EN tied high, once with IBIAS open and once with a source that
+starts 30 us late. With the class-AB changes above and the power-down block of
+the first version it read 446.5 uA at sf_cold and 477.3 uA at ss_cold while
+the bias was missing.
+
+The power-down block now has a bias detector. A half-size copy of the
+reference diode, gated by IBIN, pulls a node low against a long PMOS pull-up
+while the bias current flows. The core enable ENI is the NOR of the inverted
+enable and that node, so every clamp except the IBIN and VBN clamps, the two
+floating-pair switches and the one-shot wait for the bias. The IBIN and VBN
+clamps follow EN alone. On ENI a VBN clamp would take the arriving bias current
+through the 10 kohm filter resistor (0.65 V across 10 kohm is 65 uA, against
+10 uA), so IBIN would never reach the detector's threshold. The bench now
+reads at most 0.69 uA with the bias missing (ff_hot), and the late amplifier
+settles to within 0.02 mV of its input 29 us after its bias arrives.
+
+Bias input switch
+-----------------
+
+The 4/0.15 SVT switch sat at threshold with its source on the reference
+diode. A 20/0.15 LVT switch dropped under 4 mV, but its leakage with the
+IBIAS pin pulled up in power-down raised the power-down figure at ff_hot from
+0.152 uA to 0.248 uA. At 20/0.5 the figure is 0.163 uA and the drop is 1.6 mV
+(ff_hot) to 3.8 mV (fs_hot), which leaves 0.89 V or more for the outside
+source at every locked corner.
+
+Offset
+------
+
+Injecting 1 mV in series with one gate of each matched group gave the offset
+gain of that group at tt and 0.9 V. A fixed-seed run of each group as a pair of
+diodes at its own current (300 samples) gave its threshold mismatch. The
+product of the two is the group's share of the offset sigma.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Gain to the input
+     - Pair sigma
+     - Share
+   * - NMOS input pair 16/0.5 LVT
+     - 0.611
+     - 2.98 mV
+     - 1.82 mV
+   * - PMOS input pair 30/0.5 LVT
+     - 0.389
+     - 3.48 mV
+     - 1.35 mV
+   * - Top sources 162/1
+     - 1.30
+     - 0.647 mV
+     - 0.84 mV
+   * - Bottom mirror 27/0.5 LVT
+     - 1.54
+     - 2.00 mV
+     - 3.08 mV
+   * - Cascodes and floating pairs
+     - under 0.05
+     -
+     - negligible
+
+The shares add in quadrature to 3.91 mV, against 4.01 mV from 300 samples of
+the whole amplifier (``make offset300`` before the change). The bottom mirror
+took the area.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 27 27
+
+   * - Attempt
+     - Change
+     - Before (300 samples, tt)
+     - After
+   * - 1
+     - Bottom mirror 27/0.5 to 54/1
+     - 4.01 mV
+     - 2.86 mV, but the least phase margin at sf_cold fell to 62.2 degrees
+       (59.9 degrees over 30 samples at 1.42 V) from the mirror pole
+   * - 2
+     - Bottom mirror 40.5/0.75
+     - 2.86 mV
+     - 3.20 mV; least phase margin at sf_cold 64.3 degrees
+
+Quiescent current
+-----------------
+
+The class-AB stack change raised the output-pair current at tt from about
+206 uA to 250 uA and the supply bench's figure from 440.5 uA to 485.6 uA,
+against 600 uA.

@@ -113,9 +113,97 @@ Second review of the plan
        VDD current alone still meets the power-down row.
      - Held, fixed
      - The supply bench adds the mean current into IBIAS over the same window
-       to the VDD current. The planted fault ``ibias_switch_closed`` ties the
-       switch gate to VDD. At ff_hot the VDD current alone then reads 0.15 uA,
-       and the sum 10.2 uA, so the row fails as it must.
+       to the VDD current. The planted fault ``ibias_switch_bypassed`` wires
+       the bias block to the IBIAS pin instead of the switched IBIN net in the
+       top cell. At ff_hot the VDD current alone then reads 0.16 uA, and the
+       sum 10.2 uA, so the row fails as it must.
+
+Review of the first transistor-level version
+--------------------------------------------
+
+The first version was reviewed after its bring-up at the locked corners of
+that time. Each row below names its failing case, the fix and the run that
+covers it now. The figures are schematic figures from ``signoff sim`` of the
+named bench, and the crossings are in the generated corner-crossings
+document.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R9
+     - The locked corners missed the worst ones. At sf_cold the phase margin
+       was 46.2 degrees at 0.6 V, and at fs_hot the DC gain was 65.56 dB at
+       0.2 V.
+     - Serious
+     - The lock holds tt, ss_cold, sf_cold, fs_hot and ff_hot. The class-AB
+       stack (R11) and the cascode gate diode were repaired at their cause.
+     - ``signoff run`` at the five corners, with the 30-sample rows
+       ``phase_margin_mismatch`` (sf_cold, 0.6 V) and ``dc_gain_mismatch``
+       (fs_hot, 0.2 V). ``make crossings`` runs ac, slew and the missing-bias
+       bench at the 32 crossings of ss, sf, fs and ff, 1.62 and 1.98 V, -40
+       and 85 C and both passive corners. The last run met every limit, with
+       at least 63.9 degrees (ss, 1.62 V, -40 C, low passives) and 71.6 dB.
+   * - R10
+     - With EN high and IBIAS open or late the output pair conducted through,
+       with OUT undriven.
+     - Serious
+     - A bias detector (a half-size copy of the reference diode against a
+       long PMOS pull-up) gates the core enable ENI, so a missing bias is
+       power-down and the one-shot cannot fire before the bias is there.
+     - The ``nobias`` bench ramps the supply with EN high, IBIAS open on one
+       amplifier and 30 us late on the other. Rows ``bias_missing_current``
+       (at most 5 uA) and ``bias_late_start`` (at most 10 mV) at every
+       locked corner and crossing. The old power-down block read 446.5 uA at
+       sf_cold on this bench, and the new one at most 0.69 uA (ff, 1.98 V).
+   * - R11
+     - At sf_cold VFP was 15 mV, its sink in triode, the stack at 3.5 uA and
+       the output pair at 53 uA.
+     - Serious
+     - The floating PMOS devices and the stack diode that copies them sit in
+       wells on their own sources at L = 0.35 and low density.
+     - ``make op`` prints the VFP sink margin, both stack currents, the four
+       floating currents and the output current at every locked corner
+       (81 mV, 14.0 uA and 140 uA at sf_cold and 0.9 V). The ac bench prints
+       V(VFP) itself, which survives extraction.
+   * - R12
+     - The 4/0.15 SVT bias input switch sat at threshold, leaving the outside
+       source as little as 0.22 V.
+     - Serious
+     - A 20/0.5 LVT switch, on an enable that follows EN alone.
+     - The supply bench prints ``ibias_switch_mv`` (1.6 to 3.8 mV) and
+       ``ibias_headroom_v``, with the row ``ibias_compliance`` (at least
+       0.5 V; 0.89 V at ss_cold) at every locked corner.
+   * - R13
+     - The offset stretch row stood on its limit (4.02 mV over 300 samples).
+     - Moderate
+     - The bottom mirror, the largest share, went from 27/0.5 to 40.5/0.75.
+       Each group's share is in the design notes.
+     - ``make offset300``: 3.20 mV over 300 samples at tt.
+   * - R14
+     - At equal current a class-A Miller amplifier slews as fast into 10 pF.
+     - Serious for the product's claim
+     - None in the circuit. The comparison comes with the datasheet.
+     - Not run yet. It is listed in signoff/pending.
+   * - R15
+     - In power-down with OUT held by another driver the output PMOS leaks.
+     - Moderate
+     - A datasheet figure, not a row.
+     - Not run yet. It comes with the datasheet.
+   * - R16
+     - Device comments contradicted by simulation, and wake and load figures
+       that a user needs.
+     - Moderate
+     - The comments on the switches, the VFP sink, the boost source and the
+       output pair now give the simulated ranges. The peak wake current and
+       the phase margin at 20 and 47 pF are datasheet figures.
+     - Comments checked against ``make op`` and the supply bench. The wake
+       and load figures are not run yet and come with the datasheet.
 
 Runs still to come
 ------------------
