@@ -17,7 +17,7 @@ corner_name = $(strip $(if $(filter tt,$(CORNER)),tt,\
 	$(if $(filter ss ff,$(CORNER)),$(CORNER)_$(if $(filter -%,$(T)),cold,hot),\
 	$(error CORNER must be tt, ss or ff))))
 
-.PHONY: all tables size sim op cmsweep crossings offset300 test check layout model burst datasheet clean
+.PHONY: all tables size sim op cmsweep crossings offset300 pdtable gds wires picture layout test check model burst datasheet clean
 
 all: check
 
@@ -38,11 +38,15 @@ op:
 
 # hand-over of the input pairs, 10 mV common-mode steps at the slow cold corner
 cmsweep:
-	$(SIGNOFF) sim $(CONFIG) ac --corner ss_cold --at vicm=$$($(PYTHON) -c "print(','.join(f'{0.6 + 0.01*k:.2f}' for k in range(41)))")
+	$(SIGNOFF) sim $(CONFIG) ac --corner ss_cold --samples 0 --at vicm=$$($(PYTHON) -c "print(','.join(f'{0.6 + 0.01*k:.2f}' for k in range(41)))")
 
 # ac, slew and the missing bias at the 32 crossings of process, supply, temperature and passives
 crossings:
 	$(PYTHON) -m macslew.crossings
+
+# terminal voltages and drain current of every transistor asleep, fast and hot
+pdtable:
+	$(PYTHON) -m macslew.pdtable
 
 # offset spread against the stretch row, 300 fixed-seed samples
 offset300:
@@ -51,12 +55,28 @@ offset300:
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test
+# every drawn block and the assembly, from the layout script
+gds:
+	$(PYTHON) layout/macslew.py
+
+# capacitance of the assembly's own wires, from Magic, for the top cell's wire loads
+wires:
+	$(PYTHON) layout/macslew.py --wires
+
+# doc/layout.png from the assembly
+picture: gds
+	$(PYTHON) layout/picture.py
+
+# drc, lvs and extraction of each block, and each block's own row
+layout: gds
+	$(SIGNOFF) run signoff/macslew_layout.toml
+
+check: test gds
 	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		$(SIGNOFF) run $$config; \
 	done
 
-layout model burst datasheet:
+model burst datasheet:
 	@echo "make $@: this part of Macslew is not built yet" >&2; exit 1
 
 clean:

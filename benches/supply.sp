@@ -1,4 +1,4 @@
-macslew supply bench, quiescent current enabled, then 100 us of power-down
+macslew supply bench, quiescent current enabled, then power-down for sleep_us
 .include cells/macslew_bias.spice
 .include cells/macslew_input.spice
 .include cells/macslew_classab.spice
@@ -12,6 +12,7 @@ VSS vss 0 0
 VIN in 0 0.9
 RIN in inp 1k
 VEN enx 0 PWL(0 {vdd} 5u {vdd} 5.002u 0)
+.csparam sleep_length = {sleep_us}
 REN enx en 1k
 
 * 10 uA from a kit pmos mirror on its own supply
@@ -27,7 +28,10 @@ CL out 0 10p
 .control
 set num_threads=1
 save i(vdd) i(vib) v(vdd) v(out) v(ib) v(xdut.ibin)
-tran 5n 105u
+let stop = (5 + sleep_length)*1e-6
+let window = (3 + sleep_length)*1e-6
+let finish = stop - 1e-9
+tran 5n $&stop
 
 * enabled, last microsecond before the enable falls
 meas tran ivdd_on AVG i(vdd) from=4u to=5u
@@ -44,10 +48,10 @@ echo "ibias_switch_mv = $&ibias_switch_mv"
 echo "ibias_headroom_v = $&ibias_headroom_v"
 
 * asleep, last 2 us; the bias input current counts too
-meas tran ivdd_off AVG i(vdd) from=103u to=105u
-meas tran ibias_off AVG i(vib) from=103u to=105u
-meas tran vout_start FIND v(out) AT=103u
-meas tran vout_end FIND v(out) AT=105u
+meas tran ivdd_off AVG i(vdd) from=$&window to=$&finish
+meas tran ibias_off AVG i(vib) from=$&window to=$&finish
+meas tran vout_start FIND v(out) AT=$&window
+meas tran vout_end FIND v(out) AT=$&finish
 let charge_na = abs(10p*(vout_end - vout_start)/2u)*1e9
 let ivdd_pd_na = -ivdd_off*1e9
 let ibias_pd_na = ibias_off*1e9
@@ -65,4 +69,5 @@ end
 .endc
 
 .param vdd=1.8
+.param sleep_us=100
 .end

@@ -5,16 +5,35 @@ XAB VDD VSS ENI VBN VBP VFP VFN PA NA PG NG OUT macslew_classab
 XCOMP VSS OUT PG NG macslew_comp
 XPD VDD VSS EN ENI IBIAS IBIN VBN VCN VBP VCP VFP VFN PG NG NA macslew_pd
 
-* estimated wire loads
-CWPG PG VSS 30f
-CWNG NG VSS 30f
-CWPA PA VSS 20f
-CWNA NA VSS 20f
-CWOUT OUT VSS 50f
-CWVBN VBN VSS 40f
-CWVCN VCN VSS 20f
-CWVBP VBP VSS 40f
-CWVCP VCP VSS 20f
-CWVFP VFP VSS 15f
-CWVFN VFN VSS 15f
+* wires between the blocks, from the extraction of the drawn assembly's straps
+* alone; coupling to VDD and VSS is counted to ground, coupling under 1 fF is left out
+CWOUT OUT VSS 3.8f $ met3 strap from the class-ab to the capacitor plates
+CWPG PG VSS 11.4f $ channel track and drops, 9.1 fF to substrate and 2.3 fF to vss
+CWNG NG VSS 9.4f $ channel track and drops, 7.4 fF to substrate and 2.0 fF to the rails
+CWPA PA VSS 1.2f $ short strap across the input to class-ab channel
+CWNA NA VSS 1.7f $ short strap across the input to class-ab channel
+CWVBN VBN VSS 2.9f $ channel track to the input, class-ab and power-down blocks
+CWVCN VCN VSS 1.7f $ channel track to the input and power-down blocks
+CWVBP VBP VSS 4.4f $ channel track, 3.8 fF to substrate and 0.6 fF to vss
+CWVCP VCP VSS 3.0f $ channel track, 1.8 fF to substrate and 1.2 fF to vdd
+CWVFP VFP VSS 0.5f $ channel track from the class-ab to the power-down clamp
+CWVFN VFN VSS 0.6f $ channel track from the class-ab to the power-down clamp
+CWENI ENI VSS 0.9f $ channel track from the power-down to the class-ab switches
+CWIBIN IBIN VSS 3.2f $ bias to power-down strap, 2.7 fF to substrate and 0.5 fF to vdd
+CWINP INP VSS 0.2f $ input lead on met4
+CWINN INN VSS 0.2f $ input lead on met4
+CWEN EN VSS 0.5f $ enable lead on met3
+CWIBIAS IBIAS VSS 0.5f $ bias input lead on met3
+CXPGNG PG NG 4.9f $ neighbouring channel tracks with one track between them
+CXPGNA PG NA 3.9f $ crossing in the input to class-ab channel
+CXPGPA PG PA 1.1f $ crossing in the input to class-ab channel
+CXNGNA NG NA 5.5f $ neighbouring channel tracks
+CXNGVFN NG VFN 2.1f $ neighbouring channel tracks
+CXVBNVCN VBN VCN 6.1f $ neighbouring channel tracks
+CXVBNVBP VBN VBP 5.7f $ neighbouring channel tracks
+CXVBNIBIN VBN IBIN 1.0f $ drops beside each other at the bias block
+CXVCNVCP VCN VCP 4.9f $ neighbouring channel tracks
+CXVCNVBP VCN VBP 1.5f $ drops beside each other at the input block
+CXVCPIBIN VCP IBIN 2.3f $ drops beside each other at the bias block
+CXVFPVFN VFP VFN 2.7f $ neighbouring channel tracks
 .ends macslew

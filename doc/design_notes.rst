@@ -340,3 +340,68 @@ Quiescent current
 The class-AB stack change raised the output-pair current at tt from about
 206 uA to 250 uA and the supply bench's figure from 440.5 uA to 485.6 uA,
 against 600 uA.
+
+Drawn blocks
+------------
+
+Each block is drawn by its own module under layout/, reading every W and L
+from the block's SPICE file when it draws, and layout/assembly.py places the
+five blocks and draws the wires between them. Before any block was drawn, one
+cell of each device kind (the four MOS flavours, a two-finger MOS,
+cap_mim_m3_1 and res_high_po at W = 1.41 and W = 0.35) was extracted by Magic
+and matched by netgen through ``signoff run`` of a configuration of kind
+analog. Each came out as the schematic's device with its sizes, and the
+dummies of the resistor and the MOS rows are dropped by the match.
+
+The kit's current density depends on finger width, far more than the drawn
+width would suggest. A DC sweep at tt (equal Vgs, Vds 0.9 V) gave these
+densities relative to a 40 um device:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - 2.25 um
+     - 3 um
+     - 6 um
+     - 12 um
+   * - pfet_01v8, L = 1
+     - 1.69
+     - 1.50
+     - 1.17
+     - 1.05
+   * - nfet_01v8, L = 2
+     - 0.84
+     - 0.84
+     - 0.96
+     - 0.99
+   * - nfet_01v8_lvt, L = 0.5
+     - 0.76
+     - 0.78
+     - 0.94
+     - 0.99
+   * - pfet_01v8_lvt, L = 0.5
+     - 1.23
+     - 1.16
+     - 1.02
+     - 1.00
+
+A mirror therefore copies its ratio only where every device of the family is
+drawn at the same finger width. The bias references are drawn at 3 um
+(PMOS) and 2.25 um (NMOS) fingers, and so are the input tails and top sources.
+The first class-AB layout drew the VFP sink and the VFN source at 4.5 um
+fingers. By the sweep above those would have carried about 16 uA and 13 uA
+instead of 15 uA, so both were redrawn at their references' finger widths
+before any run of the whole amplifier. The stack devices that copy the output
+pair and the floating pair use their originals' finger widths too. The bench
+of each block alone feeds it from devices drawn as the bias block draws its
+references.
+
+The input stage's schematic carried four estimated wire loads (FL, FR, BL and
+BR), which LVS refuses as ideal elements. They were removed, and the extracted
+block now gives those nets 88 to 90 fF (FL, FR) and 40 to 41 fF (BL, BR)
+against the 15 fF and 10 fF of the estimates. The top cell's wire loads come
+from Magic's extraction of the assembly's straps alone (``make wires``) and
+are 0.2 to 11.4 fF to ground, against the 15 to 50 fF estimated before. The
+coupling of those straps to the metal of the blocks under them is not
+counted.

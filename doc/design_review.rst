@@ -3,10 +3,10 @@ Design review
 
 The plan was reviewed before any device was sized, and the cases below were
 worked by hand against its budgets. Each row names the run that now covers the
-case. The figures quoted are schematic figures from ``signoff sim`` runs of the
-named bench at the named corner, on the cells of the first transistor-level
-version. Those that are row figures (71.2 dB, 66.8 degrees) were the same in
-the ``signoff run`` of the clean-clone CI run.
+case. The figures quoted come from ``signoff sim`` runs of the named bench at
+the named corner on the present cells, on the extracted blocks unless they are
+marked as schematic figures (``make op`` and ``make pdtable`` run on the
+schematic).
 
 Findings on the plan
 --------------------
@@ -27,11 +27,10 @@ Findings on the plan
      - Serious
      - Each top source carries 1.5 Itn (67.5 uA against 45 uA), so the mirror
        input keeps current through the fall.
-     - The slew bench prints each edge and the least bottom-mirror input and
-       cascode current during the fall (``fall_mirror_min_ua``,
-       ``fall_cascode_min_ua``). It runs at every corner. At ss_cold the mirror
-       input falls to 21.4 uA, not to zero, and the falling edge slews at
-       14.4 V/us.
+     - The slew bench prints each edge at every corner. ``make op`` prints the
+       least bottom-mirror input and cascode current during the fall
+       (``fall_mirror_min_ua``, ``fall_cascode_min_ua``) on the schematic. At
+       ss_cold the mirror input falls to 21.8 uA, not to zero.
    * - R2
      - At ff and 85 C the output PMOS Vsg is too small for the top source and
        cascode above PG, so the cascode enters triode and the first stage loses
@@ -40,61 +39,60 @@ Findings on the plan
      - The output PMOS is 80/0.5 (first cut 120/0.35), which holds its Vsg near
        0.39 V at ff_hot with the NMOS pair off. The cascode gates were moved so
        both top devices keep a margin.
-     - The ac bench prints ``pg_source_margin_v`` and ``pg_cascode_margin_v``
-       (Vds minus Vdsat) at every common mode and corner. At ff_hot and a
-       0.2 V common mode they are 0.037 V and 0.091 V, and the gain is
-       71.2 dB.
+     - ``make op`` prints ``pg_source_margin_v`` and ``pg_cascode_margin_v``
+       (Vds minus Vdsat) at 0.2 V, 0.9 V and VDD - 0.2 V at every locked
+       corner. At fs_hot and 0.2 V they are 0.071 V and 0.067 V (see R9).
    * - R3
      - In power-down each floating LVT PMOS holds the whole supply at Vgs = 0.
      - Serious
      - An SVT NMOS switch in series on the NG side of each floating pair opens
        in power-down.
-     - The supply bench prints the drain current of the four floating devices
-       while asleep. At ff_hot each is under 0.1 nA. The table of every
-       device's terminal voltages in power-down is not written yet.
+     - ``make op`` prints the drain current of the four floating devices of
+       a second amplifier asleep. At ff_hot each is under 0.1 nA, and at
+       fs_hot the floating source PMOS carries 21 nA. ``make pdtable`` writes
+       the table of every transistor in power-down (below).
    * - R4
      - At ss_cold the PMOS pair is off above about 0.82 V, so the 0.9 V rows
        run on one pair.
      - Serious
      - One pair alone is sized for the bandwidth at ss_cold.
      - ``make cmsweep`` runs the ac bench at ss_cold from 0.60 V to 1.00 V in
-       10 mV steps. The last run gave 17.7 MHz to 25.7 MHz and at least 66.6
-       degrees. The 17 common modes of the locked grid run at every corner.
+       10 mV steps. The last run, on the drawn blocks, gave 17.7 MHz to
+       27.8 MHz and at least 78.2 degrees. The 17 common modes of the locked
+       grid run at every corner.
    * - R5
      - The output pole is lower than planned once the output gate capacitance
        is counted, and two parallel nulling paths halve the resistance.
      - Serious
      - Each Miller path has its own resistor (about 1.7 kohm with 1.8 pF). The
        whole loop, with every internal pole, is judged by the ac bench.
-     - The ac bench at every corner over the common-mode grid. The least phase
-       margin is 66.8 degrees at ss_cold. A pole-zero run of the broken loop is
-       not built.
+     - The ac bench at every corner over the common-mode grid. The pole-zero
+       run is discussed below.
    * - R6
      - With the NMOS pair off the branch current and the floating source bias
        move, and an SVT mirror diode would leave the floating NMOS nearly off.
      - Serious
      - The bottom mirror is LVT at the output NMOS density (27/0.5 against
        100/0.5), so V(NA) tracks V(NG).
-     - The ac bench prints the four floating currents, V(PA) - V(PG),
-       V(NA) - V(NG) and the output current at every common mode and corner.
-       At ff_hot V(NA) - V(NG) stays within 40 mV from 0.2 V to 1.78 V.
+     - The ac bench prints V(PA) - V(PG) and V(NA) - V(NG) at every common
+       mode and corner, on the extracted blocks too. ``make op`` adds the four
+       floating currents and the output current on the schematic.
    * - R7
      - In a configuration of kind models the extracted rows are met on the
        schematic before any layout exists.
      - Moderate
      - The key ``layout`` stands in signoff/pending until the amplifier is
        drawn, and the results table marks every figure as a schematic one.
-     - signoff/pending, printed by CI. The configuration of kind analog comes
-       with the layout.
+     - signoff/macslew.toml now gives every block its layout, so every row
+       runs on the extracted blocks. signoff/macslew_layout.toml checks DRC,
+       LVS and extraction of the five blocks with one row on each.
    * - R8
      - The power-down figure can read the current that charges the floating
        output.
      - Moderate
      - The supply bench holds power-down for 100 us, averages the last 2 us and
        prints no ``ipd_ua`` unless CL dV(OUT)/dt is under 10 nA.
-     - The supply bench at ff_hot. With 25 us of power-down the output was
-       still charging at 231 nA and no figure was printed. The comparison with
-       5 us and 20 us is not run.
+     - The supply bench at ff_hot with 5, 20 and 100 us of power-down (below).
 
 Second review of the plan
 -------------------------
@@ -205,16 +203,30 @@ document.
      - Comments checked against ``make op`` and the supply bench. The wake
        and load figures are not run yet and come with the datasheet.
 
+Runs owed from the first review
+-------------------------------
+
+R3. ``make pdtable`` writes the table of every transistor's terminal voltages
+and drain current in power-down at ff_hot (the power-down terminal-voltage
+document). On the schematic the operating point draws 162 nA, most of it
+through the enable inverter and NOR devices at L = 0.15 that hold the full
+supply. The supply bench on the extracted blocks reads 0.073 uA at ff_hot.
+
+R5. A pole-zero run of the broken loop at tt was tried with ngspice's ``pz``
+on the ac bench. It returned over a hundred copies of one spurious complex
+pair at 100 MHz and no usable poles, so the run is not kept. The loop is judged
+by the ac bench's phase margin over the 17 common modes at every locked corner
+and at the 32 crossings.
+
+R8. The supply bench takes the length of power-down as a parameter
+(``sleep_us``, 100 us by default). At ff_hot on the extracted blocks, 5 us
+gives no figure because the output still charges its load at 1141 nA, while
+20 us and 100 us give 0.0745 uA and 0.0732 uA (``signoff sim`` of the supply
+bench with ``--at sleep_us=5,20,100``).
+
 Runs still to come
 ------------------
 
-Every bench named above exists now. In ``signoff run`` the slew, ac, wake,
-follow and noise benches run at the five locked corners, the supply bench at
-tt and ff_hot (the corners of its rows) and the offset bench at tt with 30
-samples. ``make cmsweep`` runs at ss_cold only, by hand. These runs are not
-built yet and come with the corner closure and the layout: the table of every
-device's terminal voltages and leakage in power-down (R3), a pole-zero run of
-the broken loop (R5), the supply bench with 5 us against 20 us of power-down
-(R8), and the configuration of kind analog on the drawn amplifier (R7). The
-corner crossings outside the locked corners (slow and cold at high supply,
-fast and hot at low supply, passives against transistors) are not run yet.
+The model, the burst replay, the class-A comparison (R14), the power-down
+leakage with OUT held at 0.9 V (R15) and the wake and load figures (R16) come
+with the datasheet.
