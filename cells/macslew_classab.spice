@@ -21,6 +21,6 @@ XMN4 VFN VFN YN VSS sky130_fd_pr__nfet_01v8_lvt W=2.67 L=0.5 ad=0.774 as=0.774 p
 XMN5 YN YN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8.17 L=0.5 ad=2.369 as=2.369 pd=16.92 ps=16.92 $ 15 uA, width sets the output nmos quiescent current
 
 * output pair
-XMP6 OUT PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ about 250 uA quiescent at tt, density keeps vsg above 0.4 V at fs_hot
+XMP6 OUT PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ about 250 uA quiescent at tt, density keeps vsg near 0.4 V at fs_hot
 XMN6 OUT NG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=0.5 ad=29 as=29 pd=200.58 ps=200.58 $ matches the pmos current, wide for a low vdsat at a 0.2 V output
 .ends macslew_classab
