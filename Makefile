@@ -14,8 +14,8 @@ ID ?= 20e-6
 
 # process and temperature pick the locked corner whose models, resistors and capacitors are used
 corner_name = $(strip $(if $(filter tt,$(CORNER)),tt,\
-	$(if $(filter ss ff,$(CORNER)),$(CORNER)_$(if $(filter -%,$(T)),cold,hot),\
-	$(error CORNER must be tt, ss or ff))))
+	$(if $(filter ss sf fs ff,$(CORNER)),$(CORNER)_$(if $(filter -%,$(T)),cold,hot),\
+	$(error CORNER must be tt, ss, sf, fs or ff))))
 
 .PHONY: all tables size sim op cmsweep crossings offset300 pdtable gds wires picture layout test check model burst datasheet clean
 

@@ -405,3 +405,51 @@ from Magic's extraction of the assembly's straps alone (``make wires``) and
 are 0.2 to 11.4 fF to ground, against the 15 to 50 fF estimated before. The
 coupling of those straps to the metal of the blocks under them is not
 counted.
+
+Extracted against schematic
+---------------------------
+
+The same rows on the schematic (``signoff sim signoff/macslew.toml BENCH
+--schematic --corner C``, one bench at one corner, 2026-12-25) and on the
+extracted blocks (the CI run of commit 73d9519, 2026-12-25):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, corner
+     - Schematic
+     - Extracted
+   * - Phase margin, sf_cold, least over the grid
+     - 64.91 deg
+     - 64.47 deg
+   * - DC gain, fs_hot, 0.2 V
+     - 72.04 dB
+     - 69.93 dB
+   * - Unity-gain bandwidth, fs_hot, 0.9 V
+     - 25.68 MHz
+     - 24.00 MHz
+   * - Phase margin, 30 mismatch samples, sf_cold, 0.6 V
+     - 67.56 deg
+     - 65.54 deg
+   * - DC gain, 30 mismatch samples, fs_hot, 0.2 V
+     - 69.66 dB
+     - 67.33 dB
+   * - Slew rate, rising and falling, ss_cold
+     - 17.17 and 14.43 V/us
+     - 16.44 and 14.29 V/us
+   * - Quiescent current, tt
+     - 485.6 uA
+     - 479.0 uA
+   * - Voltage left for the bias source, tt
+     - 1.119 V
+     - 1.106 V
+
+The schematic meets the issue's design target of 70 dB at fs_hot and 0.2 V;
+the extracted blocks lose 2.1 dB there and give 69.93 dB, which meets the
+specification's 66 dB. The loss was not traced to a device. One possible
+cause, not tested here, is that the top sources and the output pair are drawn
+at finger widths whose current density differs from the schematic's single
+device (see Drawn blocks), which would move the summing stack's Vds - Vdsat;
+``make op`` reads device probes on the schematic only, because extraction
+renumbers the devices. On the schematic the least of the 30 mismatch samples
+is 69.66 dB.

@@ -176,7 +176,8 @@ document.
      - A 20/0.5 LVT switch, on an enable that follows EN alone.
      - The supply bench prints ``ibias_switch_mv`` (1.6 to 3.8 mV) and
        ``ibias_headroom_v``, with the row ``ibias_compliance`` (at least
-       0.5 V; 0.89 V at ss_cold) at every locked corner.
+       0.5 V; 0.871 V at ss_cold in the CI run of commit 73d9519) at every
+       locked corner.
    * - R13
      - The offset stretch row stood on its limit (4.02 mV over 300 samples).
      - Moderate

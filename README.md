@@ -11,7 +11,9 @@ transistors between PG and NG) drives the common-source output pair, and a
 copy of the same two transistors in the other summing branch acts as a
 floating current source. Enable-driven clamps put every bias line and both
 output gates at a rail in power-down, and a one-shot boosts the bias reference
-for about 200 ns on wake-up.
+for about 200 ns on wake-up. A bias detector holds the amplifier in power-down
+while no current flows into IBIAS, so a missing or late bias source leaves the
+output pair off.
 
 ```
                  EN        IBIAS (10 uA in)
@@ -41,31 +43,58 @@ for about 200 ns on wake-up.
 ## Results
 
 The figures are from `signoff run signoff/macslew.toml`, as run by `.ci/run`
-on a clean clone of the first transistor-level version. Every figure is a
-schematic figure (hand-written SPICE with junction areas and estimated wire
-loads). The amplifier is not drawn yet, so no figure is extracted, and the
-slew, bandwidth and phase margin rows stand open for their extracted runs.
-The verdict of that run was SIGNOFF OPEN. Where a row runs over the
-common-mode grid, the figure given is the least over the grid.
+on a clean clone of main at commit 73d9519 with an empty HOME (2026-12-25,
+342 s for the whole CI run). The five blocks are drawn, and every figure is
+**extracted**: each block's netlist is Magic's extraction of its drawn cell
+with wire capacitance (parasitics "c"), and the wires between the blocks are
+the top cell's loads read from the drawn assembly. The verdict of that run was
+SIGNOFF OPEN, with only the behavioural model's row open. Where a row runs
+over the common-mode grid, the figure given is the least over the grid; the
+corners are the five of the locked specification.
 
 | Row | Limit | Worst figure | Corner | Typical (tt) | Source |
 |---|---|---|---|---|---|
-| Slew rate, rising | at least 8 V/us | 16.9 V/us | ss_cold | 27.9 V/us | schematic |
-| Slew rate, falling | at least 8 V/us | 14.4 V/us | ss_cold | 17.1 V/us | schematic |
-| Unity-gain bandwidth at 0.9 V | at least 8 MHz | 24.1 MHz | ss_hot | 29.6 MHz | schematic |
-| Phase margin, 0.2 V to VDD-0.2 V | at least 55 deg | 66.8 deg | ss_cold, 0.6 V | 75.2 deg | schematic |
-| DC gain, 0.2 V to VDD-0.2 V | at least 66 dB | 71.2 dB | ff_hot, 0.2 V | 80.1 dB | schematic |
-| Wake-up to within 10 mV | at most 2 us | 0.170 us | ss_cold | 0.107 us | schematic |
-| Power-down current | at most 0.5 uA | 0.152 uA | ff_hot | not judged | schematic |
-| Quiescent current | at most 600 uA | 440.5 uA | tt | 440.5 uA | schematic |
-| 1 mV settling, woken from sleep | at most 500 ns (tt), 1000 ns | 133.3 ns | ss_hot | 113.6 ns | schematic |
+| Slew rate, rising | at least 8 V/us | 16.44 V/us | ss_cold | 26.31 V/us | extracted |
+| Slew rate, falling | at least 8 V/us | 14.29 V/us | ss_cold | 16.65 V/us | extracted |
+| Unity-gain bandwidth at 0.9 V | at least 8 MHz | 24.00 MHz | fs_hot | 28.91 MHz | extracted |
+| Phase margin, 0.2 V to VDD-0.2 V | at least 55 deg | 64.47 deg | sf_cold, VDD-0.2 V | 75.92 deg | extracted |
+| DC gain, 0.2 V to VDD-0.2 V | at least 66 dB | 69.93 dB | fs_hot, 0.2 V | 82.13 dB | extracted |
+| Wake-up to within 10 mV | at most 2 us | 0.169 us | ss_cold | 0.116 us | extracted |
+| Power-down current | at most 0.5 uA | 0.073 uA | ff_hot | not judged | extracted |
+| Quiescent current | at most 600 uA | 479.0 uA | tt | 479.0 uA | extracted |
+| 1 mV settling, woken from sleep, typical | at most 500 ns | 115.8 ns | tt | 115.8 ns | extracted |
+| 1 mV settling, woken from sleep, every corner | at most 1000 ns | 153.6 ns | fs_hot | 115.8 ns | extracted |
 | Behavioural model against transistors | at most 15 % | not built | | | |
-| Offset sigma, 30 samples (stretch) | at most 4 mV | 3.995 mV | tt | 3.995 mV | schematic |
-| Noise at 1 MHz (stretch) | at most 20 nV/rtHz | 18.7 nV/rtHz | ff_hot | 15.8 nV/rtHz | schematic |
+| Offset sigma, 30 samples (stretch) | at most 4 mV | 3.375 mV | tt | 3.375 mV | extracted |
+| Noise at 1 MHz (stretch) | at most 20 nV/rtHz | 19.40 nV/rtHz | fs_hot | 16.24 nV/rtHz | extracted |
+
+The project's own rows, in the same run:
+
+| Row | Limit | Worst figure | Corner | Source |
+|---|---|---|---|---|
+| Supply current, EN high, IBIAS open or 30 us late | at most 5 uA | 0.359 uA | ff_hot | extracted |
+| Output error 29 us after a late bias current | at most 10 mV | 0.024 mV | ff_hot | extracted |
+| Voltage left for the outside bias source | at least 0.5 V | 0.871 V | ss_cold | extracted |
+| Phase margin at 0.6 V, each of 30 mismatch samples | at least 55 deg | 65.54 deg | sf_cold, sample 14 | extracted |
+| DC gain at 0.2 V, each of 30 mismatch samples | at least 66 dB | 67.33 dB | fs_hot, sample 10 | extracted |
+
+The offset of 300 fixed-seed samples at tt (`make offset300`) is 3.198 mV
+against the stretch limit of 4 mV. The 32 crossings of process, supply,
+temperature and passives (`make crossings`) are in doc/crossings.rst; each
+meets the limits of its rows.
+
+Area, from `signoff run signoff/macslew_layout.toml` in the same CI run
+(SIGNOFF PASS: DRC, LVS and extraction of the five blocks, one row on each
+block, the layout fault caught): bias 1847.6 um2, input 4022.6 um2, class AB
+3420.6 um2, compensation 2476.9 um2, power-down 919.6 um2, 12687 um2 of blocks
+in all. The assembly that places them and draws the wires between them is
+160.08 um by 138.69 um (22201 um2), the layout script's own figure; the
+assembly is not a sign-off cell. doc/layout.png, made by layout/picture.py,
+shows it.
 
 The open items are listed in signoff/pending, which CI prints: the
-behavioural model and its row, the layout, the burst replay, the datasheet,
-and the planted faults that come with the model and the layout.
+behavioural model and its row, the burst replay, the datasheet, and the
+planted fault that comes with the model.
 
 ## Use
 
@@ -79,8 +108,9 @@ make sim
 make check
 ```
 
-`make sim` runs every bench on the hand-written SPICE at the typical corner
-(`make sim CORNER=ss VDD=1.62 T=-40` picks another condition). `make check`
+`make sim` runs every bench at the typical corner on the extracted blocks
+(`make sim CORNER=sf VDD=1.62 T=-40` picks another locked corner; `make gds`
+comes first, since the blocks are extracted from the drawn cells). `make check`
 runs the unit tests and then `signoff run` on each configuration in signoff/.
 
 ## Ports
@@ -92,7 +122,7 @@ runs the unit tests and then `signoff run` on each configuration in signoff/.
 | INN | input | inverting input, tied to OUT in the application |
 | OUT | output | drives up to 10 pF, floats in power-down |
 | EN | input | high enables, 1.8 V CMOS levels |
-| IBIAS | input | sinks 10 uA from an outside source, switched off inside in power-down |
+| IBIAS | input | sinks 10 uA from an outside source, switched off inside in power-down; the source keeps at least 0.87 V (ss_cold, extracted), against the project's 0.5 V |
 
 ## Other targets
 
@@ -101,7 +131,29 @@ runs the unit tests and then `signoff run` on each configuration in signoff/.
 | `make tables` | gm/ID, fT and gain-per-length tables of the four core devices at each process corner, under build/tables |
 | `make size DEV=nfet GMID=14 L=0.5 ID=20e-6` | width and Vgs from those tables |
 | `make cmsweep` | ac bench at ss_cold from 0.60 V to 1.00 V common mode in 10 mV steps |
-| `make layout`, `make model`, `make burst`, `make datasheet` | not built yet, exit with an error |
+| `make op` | the review's device probes (summing-stack and VFP-sink margins, stack and floating currents, output-pair current, floating devices asleep, bottom mirror on the falling step) at the five corners and three common modes, schematic only, under build/op |
+| `make crossings` | ac, slew and the missing-bias bench at the 32 crossings; writes doc/crossings.rst |
+| `make offset300` | the offset bench with 300 fixed-seed samples at tt |
+| `make pdtable` | every transistor asleep at ff_hot; writes doc/powerdown_table.rst |
+| `make gds` | the five blocks and the assembly, drawn by layout/macslew.py, under build/gds |
+| `make layout` | `make gds`, then DRC, LVS, extraction and each block's own row (signoff/macslew_layout.toml) |
+| `make wires` | capacitance of the assembly's wires between blocks, from Magic, for the top cell's wire loads |
+| `make picture` | doc/layout.png from the assembly |
+| `make model`, `make burst`, `make datasheet` | not built yet, exit with an error |
+
+Macslew has no synthesisable logic: the enable path is transistors in the
+power-down block, so no RTL or digital flow is built.
+
+## Layout
+
+layout/macslew.py draws each block as its own cell with gdstk, reading every
+W and L from the block's SPICE file: both input pairs common-centroid with
+dummies, the top sources, bottom mirror and cascodes interdigitated, the
+floating source and control pairs side by side, the output pair multi-finger,
+MIM capacitors, res_high_po with dummies, guard rings and taps, and every
+port labelled on metal. layout/assembly.py places the five cells and draws the
+wires between them. No GDS and no extraction output is committed: CI builds
+the GDS from the script.
 
 The design review table is in doc/design_review.rst and the design notes in
 doc/design_notes.rst.
