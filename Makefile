@@ -3,6 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/macslew.toml
 BENCHES := slew ac wake supply follow offset noise nobias
 
+CORNERS := tt,ss_cold,sf_cold,fs_hot,ff_hot
 CORNER ?= tt
 VDD ?= 1.8
 T ?= 27
@@ -76,7 +77,12 @@ check: test gds
 		$(SIGNOFF) run $$config; \
 	done
 
-model burst datasheet:
+# the model fitted at each locked corner, parameters under build/model
+model: gds
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNERS) --out build/model/runs
+	$(PYTHON) -m macslew.modelbench --collect build/model/runs --corners $(CORNERS) --out build/model
+
+burst datasheet:
 	@echo "make $@: this part of Macslew is not built yet" >&2; exit 1
 
 clean:

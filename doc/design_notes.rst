@@ -453,3 +453,74 @@ device (see Drawn blocks), which would move the summing stack's Vds - Vdsat;
 ``make op`` reads device probes on the schematic only, because extraction
 renumbers the devices. On the schematic the least of the 30 mismatch samples
 is 69.66 dB.
+
+Behavioural model
+-----------------
+
+The model (macslew/model.py) treats the buffer as a leaky integrator whose
+rate is clipped at the slew rate of the pairs that conduct, followed by the
+output pole. The unity-gain frequency, DC gain and output pole follow the
+input common mode, and the slew rate depends on the edge and on the pairs
+that conduct. The NMOS pair conducts while the higher input is above vn_on
+and the PMOS pair while the lower input is below vp_off.
+
+The model bench fits it from four block simulations at the corner: the open
+loop over the common-mode grid (gain, crossover and phase margin, from which
+the unity-gain frequency and the output pole of a two-pole loop follow), one
+unity-gain step from 0.2 V to VDD-0.2 V and back (the slope in each zone of
+conducting pairs, between 15 % and 85 % of the step), .noise at 0.9 V, and a
+wake from sleep with the output at each rail (the time before the output
+first moves by 10 mV, and the power-down current from the sleeping operating
+point). These decks wire the five blocks themselves (benches/model) and never
+read the top cell. The bench then runs the follow bench on the whole circuit,
+drives the model with the same input and enable, and compares the 1 mV
+settling time of each edge.
+
+The first fit at ff_hot failed. Its PMOS pair turns off only above 1.71 V and
+its NMOS pair turns on at 0.51 V, so the steps never show a pair alone for
+long enough to read its rate. Where only one pair conducts each edge gets
+that pair's tail current, so a single-pair rate that the steps do not reach
+is now taken from the same pair's other edge, or as the rest of the
+both-pairs rising rate. With neither pair seen alone the two tails, drawn
+equal, share that rate. model.json lists every rate found this way.
+
+The model against the transistors (``make model``, ``signoff sim`` of the
+model bench at the five corners on the extracted blocks, 2026-12-25):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rising edge, transistors and model
+     - Falling edge, transistors and model
+     - Error
+   * - tt
+     - 59.1 and 58.8 ns
+     - 115.8 and 112.1 ns
+     - 3.1 %
+   * - ss_cold
+     - 86.4 and 82.4 ns
+     - 135.3 and 128.4 ns
+     - 5.1 %
+   * - sf_cold
+     - 76.1 and 74.5 ns
+     - 91.3 and 86.3 ns
+     - 5.5 %
+   * - fs_hot
+     - 76.4 and 75.0 ns
+     - 153.6 and 140.4 ns
+     - 8.6 %
+   * - ff_hot
+     - 48.1 and 45.7 ns
+     - 87.0 and 94.9 ns
+     - 9.0 %
+
+The row holds the model to 15 % at tt. The model is slightly fast on most
+falling edges, since it has no pole of the folding nodes or the bottom mirror.
+
+The planted fault for this row wires the class-AB block's VBN port to the
+cascode line in the top cell. In a ``signoff sim`` of the model bench with the
+fault applied the falling edge at tt settled in 148.9 ns against the model's
+111.9 ns, an error of 24.9 %. The other planted circuit fault puts both Miller
+capacitors on PG. With it the phase margin at tt fell to 27.3 degrees at
+0.9 V (``signoff sim`` of the ac bench).

@@ -1,0 +1,318 @@
+"""Model bench: block simulations, the fit, and the model against the whole circuit.
+
+Runs from the project's root under signoff, with SIGNOFF_HEADER,
+SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and SIGNOFF_VDD set. Prints
+figures as "name = number" and writes the fitted parameters to model.json in
+SIGNOFF_DIR. Exits non-zero when a simulation or the fit fails.
+"""
+
+import argparse
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from macslew import measure
+from macslew.model import EDGES, SETS, Model, ModelError
+
+TEMPLATES = Path("benches/model")
+FOLLOW = Path("benches/follow.sp")
+TOP_CELL = Path("cells/macslew.spice")
+LOAD_PF = 10.0
+LEVEL_STEP = 0.1
+LEVEL_MARGIN = 0.2
+ZONE_GUARD = 0.03
+STEP_SPAN = (0.15, 0.85)
+MIN_ZONE_SAMPLES = 10
+PM_CEILING = 89.0
+MOVE_BAND = 10e-3
+
+
+class BenchError(Exception):
+    pass
+
+
+# simulation
+def _environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {' '.join(missing)} unset")
+    return {name: os.environ[name] for name in names}
+
+
+def levels(vdd):
+    count = int(round((vdd - 2 * LEVEL_MARGIN) / LEVEL_STEP))
+    return [round(LEVEL_MARGIN + LEVEL_STEP * k, 4) for k in range(count + 1)]
+
+
+def _write_deck(template, env, workdir, extra=None):
+    text = (TEMPLATES / template).read_text()
+    text = text.replace("@HEADER@", env["SIGNOFF_HEADER"]).replace("@NETLIST@", env["SIGNOFF_NETLIST"])
+    text = text.replace("@BLOCKS@", str((TEMPLATES / "blocks.sp").resolve()))
+    for key, value in (extra or {}).items():
+        text = text.replace(key, value)
+    path = workdir / template
+    path.write_text(text)
+    return path
+
+
+def simulate(deck, workdir):
+    log = workdir / (deck.stem + ".log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=handle,
+                                stderr=subprocess.STDOUT, timeout=1800)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"{deck.name}: ngspice exited with {result.returncode}, see {log}")
+    for line in text.splitlines():
+        if re.search(r"\berror\b", line, re.IGNORECASE) and "no error" not in line.lower():
+            raise BenchError(f"{deck.name}: {line.strip()} (see {log})")
+    return text
+
+
+def _records(text, tag, fields, source):
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != tag:
+            continue
+        if len(words) != fields + 1:
+            raise BenchError(f"{source}: cannot read '{line.strip()}'")
+        try:
+            found.append([float(word) for word in words[1:]])
+        except ValueError:
+            raise BenchError(f"{source}: cannot read '{line.strip()}'") from None
+    if not found:
+        raise BenchError(f"{source}: no '{tag}' line")
+    return found
+
+
+def follow_deck(env, workdir):
+    # the follow bench as signoff runs it: its block includes and its own
+    # supply parameter give way to the corner's header and netlist
+    lines = FOLLOW.read_text().splitlines()
+    kept = [lines[0], f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
+    for line in lines[1:]:
+        include = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if include and Path(include.group(1)) != TOP_CELL:
+            continue
+        if include:
+            line = f".include {TOP_CELL.resolve()}"
+        if re.match(r"\s*\.param\s+vdd\s*=", line, re.IGNORECASE):
+            continue
+        kept.append(line)
+    path = workdir / "follow.sp"
+    path.write_text("\n".join(kept) + "\n")
+    return path
+
+
+# fit
+def fit_ac(records):
+    params = {"a0_db": {}, "ugb_mhz": {}, "p2_mhz": {}, "pm_deg": {}}
+    for level, gain_db, ugb_hz, phase in records:
+        pm = 180 + phase
+        if not (ugb_hz > 0 and 0 < pm < 180):
+            raise BenchError(f"ac at {level} V: unity-gain frequency {ugb_hz:g} Hz, phase margin {pm:g} deg")
+        crossover = ugb_hz / 1e6
+        ratio = math.tan(math.radians(90 - min(pm, PM_CEILING)))
+        p2 = crossover / ratio
+        key = f"{level:.2f}"
+        params["a0_db"][key] = gain_db
+        params["p2_mhz"][key] = p2
+        params["ugb_mhz"][key] = crossover * math.sqrt(1 + (crossover / p2) ** 2)
+        params["pm_deg"][key] = pm
+    return params
+
+
+def _crossing(levels_, values, level):
+    for k in range(len(levels_) - 1):
+        low, high = values[k], values[k + 1]
+        if (low - level) * (high - level) <= 0 and low != high:
+            return levels_[k] + (level - low) / (high - low) * (levels_[k + 1] - levels_[k])
+    return None
+
+
+def fit_pairs(ugb_mhz):
+    keys = sorted(ugb_mhz, key=float)
+    vicm = [float(key) for key in keys]
+    ugb = [ugb_mhz[key] for key in keys]
+    top = int(np.argmax(ugb))
+    lower = _crossing(vicm[:top + 1], ugb[:top + 1], (ugb[0] + ugb[top]) / 2)
+    upper = _crossing(vicm[top:], ugb[top:], (ugb[-1] + ugb[top]) / 2)
+    return (vicm[0] if lower is None else lower), (vicm[-1] if upper is None else upper)
+
+
+def _zone_rate(t, v, start, stop, low, high):
+    inside = (t >= start) & (t <= stop) & (v >= low) & (v <= high)
+    if np.count_nonzero(inside) < MIN_ZONE_SAMPLES:
+        return None
+    slope = np.gradient(v, t)
+    return float(abs(np.median(slope[inside])))
+
+
+def fit_slew(t, vin, vout, vn_on, vp_off):
+    t, (vin, vout) = measure._check(t, vin, vout)
+    steps = measure._steps(t, vin)
+    rates = {edge: {} for edge in EDGES}
+    for step in steps:
+        before, after = measure._output_step(t, vout, step)
+        start, stop = step["window"]
+        low = min(before, after) + STEP_SPAN[0] * abs(after - before)
+        high = min(before, after) + STEP_SPAN[1] * abs(after - before)
+        edge = step["direction"]
+        if edge == "rise":
+            zones = {"both": (low, min(high, vp_off - ZONE_GUARD)), "n": (max(low, vp_off + ZONE_GUARD), high)}
+        else:
+            zones = {"both": (max(low, vn_on + ZONE_GUARD), high), "p": (low, min(high, vn_on - ZONE_GUARD))}
+        for group, (bottom, top) in zones.items():
+            if top > bottom:
+                rate = _zone_rate(t, vout, start, stop, bottom, top)
+                if rate is not None:
+                    rates[edge][group] = rate * 1e-6
+    # where only one pair conducts each edge gets that pair's tail, so a
+    # single-pair rate the steps did not reach is the same pair's other edge,
+    # or the rest of the both-pairs rising rate; with neither pair seen alone
+    # the two tails, drawn equal, share that rate
+    for edge in EDGES:
+        if "both" not in rates[edge]:
+            raise BenchError(f"slew: no {edge} edge with both pairs on to fit")
+    both = rates["rise"]["both"]
+    p_tail = rates["fall"].get("p", rates["rise"].get("p"))
+    n_tail = rates["rise"].get("n", rates["fall"].get("n"))
+    if p_tail is None and n_tail is None:
+        p_tail = n_tail = both / 2
+    elif p_tail is None:
+        p_tail = both - n_tail if both > n_tail else both / 2
+    elif n_tail is None:
+        n_tail = both - p_tail if both > p_tail else both / 2
+    derived = []
+    for edge in EDGES:
+        for group, tail in (("n", n_tail), ("p", p_tail)):
+            if group not in rates[edge]:
+                rates[edge][group] = tail
+                derived.append(f"{edge} {group}")
+    return rates, derived
+
+
+def fit_wake(t, ven, outputs):
+    start = measure.enable_time(t, ven)
+    delays = []
+    for v in outputs:
+        level = float(np.interp(start, t, v))
+        moved = np.flatnonzero((t > start) & (np.abs(v - level) > MOVE_BAND))
+        if moved.size == 0:
+            raise BenchError("wake: an output never moves after EN rises")
+        delays.append(float(t[moved[0]] - start))
+    return min(delays), start
+
+
+def settle_times(t, vin, vout, ven):
+    start = measure.enable_time(t, ven)
+    keep = t >= start
+    per_edge, _ = measure.settling_times(t[keep], vin[keep], vout[keep])
+    return {edge: max(value for kind, _, value in per_edge if kind == edge) for edge in EDGES}
+
+
+def compare(model, wave):
+    t = wave["time"]
+    vin, vout, ven = wave["v(inp)"], wave["v(out)"], wave["v(en)"]
+    enable = (ven > (float(np.min(ven)) + float(np.max(ven))) / 2).astype(float)
+    modelled, _ = model.run(t, vin, enable, vout0=float(vout[0]))
+    transistor = settle_times(t, vin, vout, ven)
+    predicted = settle_times(t, vin, modelled, ven)
+    errors = {edge: (predicted[edge] - transistor[edge]) / transistor[edge] * 100 for edge in EDGES}
+    return transistor, predicted, errors
+
+
+def run_bench():
+    env = _environment()
+    workdir = Path(env["SIGNOFF_DIR"])
+    vdd = float(env["SIGNOFF_VDD"])
+    grid = levels(vdd)
+
+    ac_text = simulate(_write_deck("ac.sp", env, workdir, {"@LEVELS@": " ".join(f"{v:.2f}" for v in grid)}), workdir)
+    ac = _records(ac_text, "ac", 4, "ac.sp")
+    op = _records(ac_text, "op", 3, "ac.sp")
+    if len(ac) != len(grid) or len(op) != len(grid):
+        raise BenchError(f"ac.sp: {len(ac)} ac and {len(op)} op results for {len(grid)} common modes")
+    simulate(_write_deck("step.sp", env, workdir), workdir)
+    noise = _records(simulate(_write_deck("noise.sp", env, workdir), workdir), "noise", 1, "noise.sp")
+    sleep = _records(simulate(_write_deck("wake.sp", env, workdir), workdir), "sleep", 1, "wake.sp")
+
+    params = fit_ac(ac)
+    params["vn_on"], params["vp_off"] = fit_pairs(params["ugb_mhz"])
+    step = measure.read_wave(workdir / "step.txt")
+    params["slew_vus"], derived = fit_slew(step["time"], step["v(inp)"], step["v(out)"], params["vn_on"], params["vp_off"])
+    middle = min(range(len(grid)), key=lambda k: abs(op[k][0] - 0.9))
+    params["vos_mv"] = op[middle][1]
+    params["iq_ua"] = op[middle][2]
+    params["noise_nv"] = noise[0][0]
+    params["ipd_ua"] = sleep[0][0]
+    wake = measure.read_wave(workdir / "wake.txt")
+    outputs = [wake[name] for name in ("v(out_low)", "v(out_high)")]
+    params["t_bias_ns"] = fit_wake(wake["time"], wake["v(enx)"], outputs)[0] * 1e9
+    params["cl_pf"] = LOAD_PF
+    model = Model(params)
+
+    simulate(follow_deck(env, workdir), workdir)
+    transistor, predicted, errors = compare(model, measure.read_wave(workdir / "follow.txt"))
+    worst = max(errors.values(), key=abs)
+
+    result = {
+        "corner": os.environ.get("SIGNOFF_CORNER", ""),
+        "params": params,
+        "derived_slew": derived,
+        "settle": {
+            "model_ns": {edge: predicted[edge] * 1e9 for edge in EDGES},
+            "transistor_ns": {edge: transistor[edge] * 1e9 for edge in EDGES},
+            "error_pct": abs(worst),
+        },
+    }
+    (workdir / "model.json").write_text(json.dumps(result, indent=1) + "\n")
+
+    for edge in EDGES:
+        print(f"settle_{edge}_transistor_ns = {transistor[edge] * 1e9:.4g}")
+        print(f"settle_{edge}_model_ns = {predicted[edge] * 1e9:.4g}")
+    print(f"settle_signed_error_pct = {worst:.4g}")
+    print(f"settle_error_pct = {abs(worst):.4g}")
+
+
+def collect(runs, out, corners):
+    missing = [corner for corner in corners if not (Path(runs) / "spec/model" / corner / "model.json").is_file()]
+    if missing:
+        raise BenchError(f"{runs}: no model.json under spec/model/ for {' '.join(missing)}")
+    Path(out).mkdir(parents=True, exist_ok=True)
+    for corner in corners:
+        path = Path(runs) / "spec/model" / corner / "model.json"
+        shutil.copyfile(path, Path(out) / f"{corner}.json")
+        settle = json.loads(path.read_text())["settle"]
+        print(f"{corner}: model {settle['model_ns']}, transistors {settle['transistor_ns']}, "
+              f"error {settle['error_pct']:.2f} %")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m macslew.modelbench")
+    parser.add_argument("--collect", metavar="RUNS", help="copy each corner's model.json from a signoff sim run folder")
+    parser.add_argument("--corners", default="tt,ss_cold,sf_cold,fs_hot,ff_hot")
+    parser.add_argument("--out", default="build/model")
+    args = parser.parse_args(argv)
+    try:
+        if args.collect:
+            collect(args.collect, args.out, args.corners.split(","))
+        else:
+            run_bench()
+    except (BenchError, ModelError, measure.MeasureError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
