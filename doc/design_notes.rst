@@ -469,9 +469,10 @@ loop over the common-mode grid (gain, crossover and phase margin, from which
 the unity-gain frequency and the output pole of a two-pole loop follow), one
 unity-gain step from 0.2 V to VDD-0.2 V and back (the slope in each zone of
 conducting pairs, between 15 % and 85 % of the step), .noise at 0.9 V, and a
-wake from sleep with the output at each rail (the time before the output
-first moves by 10 mV, and the power-down current from the sleeping operating
-point). These decks wire the five blocks themselves (benches/model) and never
+wake from sleep with the output at each rail (the power-down current from the
+sleeping operating point, and one delay for the bias lines, chosen so that the
+model reaches 10 mV of its final output as late as the slower block run
+does). These decks wire the five blocks themselves (benches/model) and never
 read the top cell. The bench then runs the follow bench on the whole circuit,
 drives the model with the same input and enable, and compares the 1 mV
 settling time of each edge.

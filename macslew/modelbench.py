@@ -31,7 +31,7 @@ ZONE_GUARD = 0.03
 STEP_SPAN = (0.15, 0.85)
 MIN_ZONE_SAMPLES = 10
 PM_CEILING = 89.0
-MOVE_BAND = 10e-3
+WAKE_LEVEL = 0.9
 
 
 class BenchError(Exception):
@@ -201,16 +201,19 @@ def fit_slew(t, vin, vout, vn_on, vp_off):
     return rates, derived
 
 
-def fit_wake(t, ven, outputs):
+def fit_wake(params, t, ven, outputs):
+    # the bias lines' settling is one delay, chosen so that the model wakes
+    # as late as the slower of the two block runs
+    model = Model(dict(params, t_bias_ns=0.0))
     start = measure.enable_time(t, ven)
-    delays = []
+    enable = (t >= start).astype(float)
+    worst = None
     for v in outputs:
-        level = float(np.interp(start, t, v))
-        moved = np.flatnonzero((t > start) & (np.abs(v - level) > MOVE_BAND))
-        if moved.size == 0:
-            raise BenchError("wake: an output never moves after EN rises")
-        delays.append(float(t[moved[0]] - start))
-    return min(delays), start
+        simulated = measure.wake_time(t, ven, v)
+        if worst is None or simulated > worst[0]:
+            modelled, _ = model.run(t, np.full_like(t, WAKE_LEVEL), enable, vout0=float(v[0]))
+            worst = (simulated, measure.wake_time(t, ven, modelled))
+    return max(worst[0] - worst[1], 0.0), worst[0]
 
 
 def settle_times(t, vin, vout, ven):
@@ -257,8 +260,11 @@ def run_bench():
     params["ipd_ua"] = sleep[0][0]
     wake = measure.read_wave(workdir / "wake.txt")
     outputs = [wake[name] for name in ("v(out_low)", "v(out_high)")]
-    params["t_bias_ns"] = fit_wake(wake["time"], wake["v(enx)"], outputs)[0] * 1e9
     params["cl_pf"] = LOAD_PF
+    params["t_bias_ns"] = 0.0
+    delay, wake_block = fit_wake(params, wake["time"], wake["v(enx)"], outputs)
+    params["t_bias_ns"] = delay * 1e9
+    params["wake_ns"] = wake_block * 1e9
     model = Model(params)
 
     simulate(follow_deck(env, workdir), workdir)

@@ -173,6 +173,19 @@ def test_slew_fit_splits_the_rate_when_no_pair_is_seen_alone():
     assert len(derived) == 4
 
 
+def test_wake_fit_recovers_the_bias_delay():
+    values = params(ugb_mhz=20.0, p2_mhz=100.0, rise=20.0, fall=15.0)
+    values["t_bias_ns"] = 80.0
+    t = np.arange(0, 2e-6, 1e-9)
+    ven = np.where(t > 0.5e-6, 1.8, 0.0)
+    enable = (ven > 0.9).astype(float)
+    low, _ = Model(values).run(t, np.full_like(t, 0.9), enable, vout0=0.0)
+    high, _ = Model(values).run(t, np.full_like(t, 0.9), enable, vout0=1.8)
+    delay, wake = modelbench.fit_wake(values, t, ven, [low, high])
+    assert delay == pytest.approx(80e-9, abs=2e-9)
+    assert wake > delay
+
+
 def test_garbled_simulation_line_fails():
     with pytest.raises(modelbench.BenchError, match="cannot read"):
         modelbench._records("ac 0.9 97.6 2.9e7 nan?\n", "ac", 4, "ac.sp")
