@@ -82,7 +82,13 @@ model: gds
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNERS) --out build/model/runs
 	$(PYTHON) -m macslew.modelbench --collect build/model/runs --corners $(CORNERS) --out build/model
 
-burst datasheet:
+# the burst record replayed on the model at each corner and on the transistors at tt
+burst: model
+	$(PYTHON) -m macslew.burst --deck
+	$(SIGNOFF) sim benches/burst.toml burst --corner tt --out build/burst/tt
+	$(PYTHON) -m macslew.burst
+
+datasheet:
 	@echo "make $@: this part of Macslew is not built yet" >&2; exit 1
 
 clean:

@@ -525,3 +525,29 @@ fault applied the falling edge at tt settled in 148.9 ns against the model's
 111.9 ns, an error of 24.9 %. The other planted circuit fault puts both Miller
 capacitors on PG. With it the phase margin at tt fell to 27.3 degrees at
 0.9 V (``signoff sim`` of the ac bench).
+
+Burst replay and the wake disturbance
+-------------------------------------
+
+The burst record (tests/cases/burst_record.csv) holds 14 bursts over
+166.5 us, with EN high 40.5 % of the time and a 2 us guard from EN rising to
+the first data. ``make burst`` replays it on the model at the five corners
+and once on the extracted blocks at tt (``signoff sim`` of the burst bench,
+2026-12-25). Every output error at the start of the data is under 0.11 mV.
+The mean supply current at tt is 198.6 uA on the model and 202.8 uA on the
+transistors.
+
+The first replay read the mean supply current 5.4 % low. Each wake draws
+about 145 pC from VDD beyond the quiescent current and the load's charge, and
+the quiescent current falls to about 450 uA at 0.5 V and 1.3 V against
+479 uA at 0.9 V. The model now takes a wake charge, fitted from the wake
+block run, and a quiescent current that follows the input common mode, from
+the operating points of the open-loop run. The gap fell to 2.1 %.
+
+The transistor run shows what the model leaves out on waking. For about
+80 ns after EN rises the output moves up to 122 mV away from its new level,
+then overshoots by up to 199 mV and rings with a period of about 5 ns for
+about 30 ns. It is within 10 mV about 0.2 us after EN rises, so the wake row
+and the 2 us guard hold, but a threshold line sees the disturbance. Its
+cause has not been traced. The model holds the output still for the bias
+delay and then slews and settles without ringing.

@@ -14,8 +14,10 @@ it conducts while min(vin, vout) < vp_off. After EN rises nothing moves until
 the bias lines are up (t_bias), and the amplifier then slews and settles from
 where the output was left. Asleep the output holds its last value.
 
-Supply current is iq awake plus the load's charging current on rising edges
-(cl*dvout/dt, drawn from VDD), and ipd asleep. Input noise is a white density
+Supply current is iq awake, which follows the input common mode, plus the
+load's charging current on rising edges (cl*dvout/dt, drawn from VDD), and
+ipd asleep. Waking draws a charge q_wake beyond that, spread over the bias
+delay. Input noise is a white density
 referred to the input, so the output noise is density*sqrt(pi/2*f_cl) for the
 closed-loop bandwidth f_cl.
 """
@@ -73,7 +75,9 @@ class Model:
         self.slew = {edge: {group: _number(params, "slew_vus", edge, group) * 1e6 for group in SETS} for edge in EDGES}
         self.vos = _number(params, "vos_mv") * 1e-3
         self.t_bias = _number(params, "t_bias_ns") * 1e-9
-        self.iq = _number(params, "iq_ua") * 1e-6
+        vicm, iq = _grid(params, "iq_ua")
+        self.iq = 1e-6 * np.interp(self.vicm, vicm, iq)
+        self.q_wake = _number(params, "q_wake_pc") * 1e-12
         self.ipd = _number(params, "ipd_ua") * 1e-6
         self.noise = _number(params, "noise_nv") * 1e-9
         self.cl = _number(params, "cl_pf") * 1e-12
@@ -98,7 +102,8 @@ class Model:
         return (float(levels[0]), len(levels) - 1,
                 np.interp(levels, self.vicm, self.wu).tolist(),
                 np.interp(levels, self.vicm, self.a0).tolist(),
-                np.interp(levels, self.vicm, self.p2).tolist())
+                np.interp(levels, self.vicm, self.p2).tolist(),
+                np.interp(levels, self.vicm, self.iq).tolist())
 
     def run(self, t, vin, en=None, vout0=None, dt=0.05e-9):
         """Output and supply current on the time points t for input vin and enable en (0 or 1)."""
@@ -115,7 +120,9 @@ class Model:
         drive = np.interp(grid, t, vin)
         awake = np.interp(grid, t, en) > 0.5
 
-        first, last, wu_table, a0_table, p2_table = self._tables()
+        first, last, wu_table, a0_table, p2_table, iq_table = self._tables()
+        bias_time = max(self.t_bias, dt)
+        waking = self.ipd + self.q_wake / bias_time
         out = np.empty_like(grid)
         supply = np.empty_like(grid)
         vout = float(drive[0] if vout0 is None else vout0)
@@ -129,9 +136,9 @@ class Model:
                 continue
             if woken_at is None:
                 woken_at = now
-            if now - woken_at < self.t_bias:
+            if now - woken_at < bias_time:
                 y = vout
-                out[k], supply[k] = vout, self.ipd
+                out[k], supply[k] = vout, waking
                 continue
 
             index = min(max(int(round(((drive[k] + vout) / 2 - first) / TABLE_STEP)), 0), last)
@@ -143,7 +150,7 @@ class Model:
             step = (y - vout) * (1 - math.exp(-p2 * dt))
             vout += step
             out[k] = vout
-            supply[k] = self.iq + self.cl * max(step / dt, 0.0)
+            supply[k] = iq_table[index] + self.cl * max(step / dt, 0.0)
 
         return np.interp(t, grid, out), np.interp(t, grid, supply)
 

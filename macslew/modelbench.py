@@ -204,7 +204,7 @@ def fit_slew(t, vin, vout, vn_on, vp_off):
 def fit_wake(params, t, ven, outputs):
     # the bias lines' settling is one delay, chosen so that the model wakes
     # as late as the slower of the two block runs
-    model = Model(dict(params, t_bias_ns=0.0))
+    model = Model(dict(params, t_bias_ns=0.0, q_wake_pc=0.0))
     start = measure.enable_time(t, ven)
     enable = (t >= start).astype(float)
     worst = None
@@ -214,6 +214,17 @@ def fit_wake(params, t, ven, outputs):
             modelled, _ = model.run(t, np.full_like(t, WAKE_LEVEL), enable, vout0=float(v[0]))
             worst = (simulated, measure.wake_time(t, ven, modelled))
     return max(worst[0] - worst[1], 0.0), worst[0]
+
+
+def fit_wake_charge(t, ven, supply, outputs, iq, cl):
+    # charge drawn from VDD after EN rises beyond each amplifier's quiescent
+    # current and the charge that its load takes from VDD
+    start = measure.enable_time(t, ven)
+    after = t >= start
+    drawn = float(np.trapezoid(supply[after], t[after]))
+    quiescent = iq * float(t[-1] - start) * len(outputs)
+    loads = sum(cl * max(float(v[-1]) - float(np.interp(start, t, v)), 0.0) for v in outputs)
+    return (drawn - quiescent - loads) / len(outputs)
 
 
 def settle_times(t, vin, vout, ven):
@@ -253,15 +264,19 @@ def run_bench():
     params["vn_on"], params["vp_off"] = fit_pairs(params["ugb_mhz"])
     step = measure.read_wave(workdir / "step.txt")
     params["slew_vus"], derived = fit_slew(step["time"], step["v(inp)"], step["v(out)"], params["vn_on"], params["vp_off"])
-    middle = min(range(len(grid)), key=lambda k: abs(op[k][0] - 0.9))
+    middle = min(range(len(grid)), key=lambda k: abs(op[k][0] - WAKE_LEVEL))
     params["vos_mv"] = op[middle][1]
-    params["iq_ua"] = op[middle][2]
+    params["iq_ua"] = {f"{level:.2f}": current for level, _, current in op}
     params["noise_nv"] = noise[0][0]
     params["ipd_ua"] = sleep[0][0]
     wake = measure.read_wave(workdir / "wake.txt")
     outputs = [wake[name] for name in ("v(out_low)", "v(out_high)")]
     params["cl_pf"] = LOAD_PF
     params["t_bias_ns"] = 0.0
+    params["q_wake_pc"] = 0.0
+    charge = fit_wake_charge(wake["time"], wake["v(enx)"], -wake["i(vdd)"], outputs,
+                             op[middle][2] * 1e-6, LOAD_PF * 1e-12)
+    params["q_wake_pc"] = charge * 1e12
     delay, wake_block = fit_wake(params, wake["time"], wake["v(enx)"], outputs)
     params["t_bias_ns"] = delay * 1e9
     params["wake_ns"] = wake_block * 1e9

@@ -16,8 +16,8 @@ def params(ugb_mhz=10.0, p2_mhz=40.0, a0_db=200.0, rise=1e6, fall=1e6, vos_mv=0.
         "vn_on": 0.5, "vp_off": 1.3,
         "slew_vus": {"rise": {"both": rise, "n": rise / 2, "p": rise / 2},
                      "fall": {"both": fall, "n": fall / 2, "p": fall / 2}},
-        "vos_mv": vos_mv, "t_bias_ns": 0.0, "iq_ua": 480.0, "ipd_ua": 0.07,
-        "noise_nv": 16.0, "cl_pf": 10.0,
+        "vos_mv": vos_mv, "t_bias_ns": 0.0, "iq_ua": flat(480.0), "ipd_ua": 0.07,
+        "noise_nv": 16.0, "cl_pf": 10.0, "q_wake_pc": 0.0,
     }
 
 
@@ -184,6 +184,29 @@ def test_wake_fit_recovers_the_bias_delay():
     delay, wake = modelbench.fit_wake(values, t, ven, [low, high])
     assert delay == pytest.approx(80e-9, abs=2e-9)
     assert wake > delay
+
+
+def test_wake_charge_is_drawn_during_the_bias_delay():
+    values = params()
+    values["t_bias_ns"] = 100.0
+    values["q_wake_pc"] = 50.0
+    t = np.linspace(0, 1e-6, 10001)
+    en = (t >= 200e-9).astype(float)
+    _, supply = Model(values).run(t, np.full_like(t, 0.9), en, vout0=0.9, dt=0.05e-9)
+    inside = (t >= 200e-9) & (t < 300e-9)
+    assert float(np.trapezoid(supply[inside], t[inside])) == pytest.approx(50e-12 + 0.07e-6 * 100e-9, rel=0.02)
+    assert float(supply[-1]) == pytest.approx(480e-6)
+
+
+def test_wake_charge_fit_removes_quiescent_and_load_charge():
+    t = np.linspace(0, 2e-6, 2001)
+    ven = np.where(t > 0.5e-6, 1.8, 0.0)
+    low = np.where(t > 0.6e-6, 0.9, 0.0)
+    high = np.where(t > 0.6e-6, 0.9, 1.8)
+    # two amplifiers at 400 uA after EN, 9 pC into the low one's load and 30 pC more each
+    supply = np.where(t > 0.5e-6, 800e-6, 0.0) + np.where((t > 0.6e-6) & (t <= 0.7e-6), (9e-12 + 60e-12) / 100e-9, 0.0)
+    charge = modelbench.fit_wake_charge(t, ven, supply, [low, high], 400e-6, 10e-12)
+    assert charge == pytest.approx(30e-12, rel=0.02)
 
 
 def test_garbled_simulation_line_fails():

@@ -27,11 +27,11 @@ let ipd_ua = -i(vdd)/2*1e6
 echo "sleep $&ipd_ua"
 destroy all
 
-save v(enx) v(out_low) v(out_high)
+save v(enx) v(out_low) v(out_high) i(vdd)
 tran 2n 3u
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt v(enx) v(out_low) v(out_high)
+wrdata wake.txt v(enx) v(out_low) v(out_high) i(vdd)
 .endc
 
 .ic v(out_low)=0 v(out_high)={vdd}
