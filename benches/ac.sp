@@ -25,7 +25,7 @@ VIB ibx ib 0
 XDUT vdd vss inp inn out en ib macslew
 LFB out inn 1G
 CFB inn 0 1
-CL out 0 10p
+CL out 0 {cload}
 
 .control
 set num_threads=1
@@ -54,4 +54,5 @@ echo "pm_deg = $&pm_deg"
 
 .param vdd=1.8
 .param vicm=0.9
+.param cload=10p
 .end

@@ -559,8 +559,8 @@ high, for about 150 ns after EN rises: VBN at 0.84 V against 0.69 V, VCN at
 1.31 V against 0.87 V, VCP at 0.15 V against 0.46 V and VFN at 1.59 V
 against 1.33 V. VFN also dips to -0.42 V about 60 ns after EN rises, which
 forward-biases the junctions on that line for a few tens of nanoseconds. The
-supply current peaks at 1.96 mA. The output rings while the cascode lines
-come back from their clamps, under the boosted bias. A one-shot that boosts
+supply current peaks at 1.96 mA. The output rings just after VCN and VFN
+rise from near VSS to their boosted levels, about 80 ns after EN rises. A one-shot that boosts
 the reference less, or only the mirror lines and not the cascode lines,
 would be the first thing to try. It has not been tried, since the wake row
 is met with a large margin (0.169 us at ss_cold against 2 us).
