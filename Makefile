@@ -18,7 +18,7 @@ corner_name = $(strip $(if $(filter tt,$(CORNER)),tt,\
 	$(if $(filter ss sf fs ff,$(CORNER)),$(CORNER)_$(if $(filter -%,$(T)),cold,hot),\
 	$(error CORNER must be tt, ss, sf, fs or ff))))
 
-.PHONY: all tables size sim op cmsweep crossings offset300 pdtable gds wires picture layout test check model burst datasheet clean
+.PHONY: all tables size sim op cmsweep crossings offset300 pdtable gds wires picture layout test check model burst classa datasheet clean
 
 all: check
 
@@ -87,6 +87,10 @@ burst: model
 	$(PYTHON) -m macslew.burst --deck
 	$(SIGNOFF) sim benches/burst.toml burst --corner tt --out build/burst/tt
 	$(PYTHON) -m macslew.burst
+
+# two class-A Miller amplifiers through the slew, ac and supply benches beside Macslew
+classa: gds
+	$(PYTHON) -m macslew.classa
 
 datasheet:
 	@echo "make $@: this part of Macslew is not built yet" >&2; exit 1

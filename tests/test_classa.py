@@ -1,0 +1,133 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from macslew import classa
+from macslew.classa import ClassAError
+
+CASES = Path(__file__).parent / "cases" / "classa"
+GRID = ["0.2", "0.9", "vdd-0.2"]
+
+
+def test_grid_is_that_of_the_locked_rows():
+    grid = classa.vicm_grid()
+    assert len(grid) == 17
+    assert grid[0] == "0.2" and grid[-1] == "vdd-0.2"
+    assert "0.9" in grid and "1.0" in grid
+
+
+def test_common_mode_in_volts():
+    assert classa.vicm_volts("vdd-0.2", 1.62) == pytest.approx(1.42)
+    assert classa.vicm_volts("0.9", 1.98) == pytest.approx(0.9)
+
+
+def test_deck_copy():
+    copy = classa.derive_deck((CASES / "bench.sp").read_text(), "classa_lean")
+    assert copy == (CASES / "bench_classa_lean.sp").read_text()
+
+
+def test_copies_of_the_real_benches_keep_their_figures():
+    for bench in classa.BENCHES:
+        copy = classa.derive_deck(Path(f"benches/{bench}.sp").read_text(), "classa_equal")
+        assert "xdut." not in copy.lower()
+        assert "macslew_" not in copy
+        assert copy.count(".include cells/classa_equal.spice") == 1
+    ac = classa.derive_deck(Path("benches/ac.sp").read_text(), "classa_equal")
+    assert 'echo "pm_deg = $&pm_deg"' in ac
+    supply = classa.derive_deck(Path("benches/supply.sp").read_text(), "classa_equal")
+    assert 'echo "iq_ua = $&iq_ua"' in supply and "ibias_switch_mv" not in supply
+
+
+@pytest.mark.parametrize("damage", ["no_dut", "two_duts", "no_include"])
+def test_deck_that_cannot_be_copied_fails(damage):
+    text = (CASES / "bench.sp").read_text()
+    dut = "XDUT vdd vss inp out out en ib macslew\n"
+    if damage == "no_dut":
+        text = text.replace(dut, "")
+    elif damage == "two_duts":
+        text = text.replace(dut, dut + dut)
+    else:
+        text = text.replace(".include cells/macslew.spice\n", "").replace(".include cells/macslew_bias.spice\n", "")
+    with pytest.raises(ClassAError):
+        classa.derive_deck(text, "classa_lean")
+
+
+def test_log_figures_and_voided_run():
+    runs = classa.read_log(CASES / "classa_lean_fs_hot.log")
+    assert runs[("slew", "fs_hot", None)]["figures"]["fall_vus"] == 8.1661
+    assert runs[("ac", "fs_hot", "vdd-0.2")]["figures"]["ugb_mhz"] == 7.0
+    assert runs[("ac", "fs_hot", "0.2")]["run_log"] == "tests/cases/classa/no_crossing/run.log"
+
+
+def test_corner_figures_over_the_working_range():
+    notes = []
+    figures, inside = classa.corner_figures(classa.read_log(CASES / "classa_lean_fs_hot.log"), "fs_hot", GRID, notes)
+    assert inside == ["0.9"]
+    assert figures["iq_ua"] == 107.36
+    assert (figures["slew_rise_vus"], figures["slew_fall_vus"]) == (20.565, 8.1661)
+    assert figures["ugb_mhz"] == 8.4152
+    assert (figures["pm_deg_min"], figures["gain_db_min"]) == (67.9, 49.6)
+    assert figures["gain_db_by_vicm"]["0.2"] == pytest.approx(-54.04626)
+    assert figures["pm_deg_by_vicm"]["0.2"] is None
+    assert len(notes) == 1 and "fs_hot vicm=0.2" in notes[0]
+
+
+def test_whole_grid_for_two_pairs():
+    notes = []
+    runs = classa.read_log(CASES / "render" / "macslew_tt.log")
+    figures, inside = classa.corner_figures(runs, "tt", GRID, notes, single_pair=False)
+    assert inside == GRID
+    assert figures["pm_deg_min"] == 75.922 and figures["gain_db_min"] == 82.128
+    assert notes == []
+
+
+def test_single_pair_rule():
+    gain = {"0.2": 58.0, "0.5": 57.0, "0.9": 56.0, "1.5": 49.0, "1.6": 50.1}
+    ugb = {"0.2": 0.01, "0.5": 4.9, "0.9": 10.0, "1.5": 9.0, "1.6": 9.0}
+    assert classa.working(gain, ugb) == ["0.9", "1.6"]
+
+
+def test_missing_grid_point_fails():
+    runs = classa.read_log(CASES / "classa_lean_fs_hot.log")
+    with pytest.raises(ClassAError):
+        classa.corner_figures(runs, "fs_hot", GRID + ["0.5"], [])
+
+
+def test_garbled_figure_fails():
+    runs = classa.read_log(CASES / "classa_lean_garbled.log")
+    with pytest.raises(ClassAError):
+        classa.corner_figures(runs, "fs_hot", ["0.9"], [])
+
+
+def test_repeated_record_fails():
+    with pytest.raises(ClassAError):
+        classa.read_log(CASES / "classa_lean_twice.log")
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(ClassAError):
+        classa.read_log(tmp_path / "nothing.log")
+    (tmp_path / "empty.log").write_text("Not a sign-off.\n")
+    with pytest.raises(ClassAError):
+        classa.read_log(tmp_path / "empty.log")
+
+
+def test_mirror_currents_of_the_cells():
+    lean = classa.cell_sizes("classa_lean")
+    assert (lean["tail_ua"], lean["load_ua"]) == (10, 90)
+    equal = classa.cell_sizes("classa_equal")
+    assert equal["tail_ua"] + equal["load_ua"] == 470
+
+
+def test_document_is_generated_and_judges_the_review():
+    designs, ranges = classa.collect(["tt"], GRID, folder=CASES / "render")
+    assert [design["cell"] for design in designs] == ["macslew", "classa_equal", "classa_lean"]
+    assert ranges[("classa_lean", "tt")] == ["0.9"]
+    text = classa.render(designs, ["tt"], ranges, GRID, "test run")
+    assert "generated by ``python3 -m macslew.classa``" in text
+    assert "41.4 (outside range)" in text
+    assert "The review's finding holds" in text
+    assert "107 uA at tt, 22 % of Macslew's" in text
+    assert "on both edges at every corner" in text
+    assert not any(math.isnan(value) for design in designs for value in design["corners"]["tt"]["gain_db_by_vicm"].values())
