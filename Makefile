@@ -92,8 +92,9 @@ burst: model
 classa: gds
 	$(PYTHON) -m macslew.classa
 
-datasheet:
-	@echo "make $@: this part of Macslew is not built yet" >&2; exit 1
+# doc/datasheet.md and its plots, from its own signoff sim runs and the model, burst and class-A results
+datasheet: model burst classa
+	$(PYTHON) -m macslew.datasheet
 
 clean:
 	rm -rf build

@@ -187,8 +187,14 @@ document.
    * - R14
      - At equal current a class-A Miller amplifier slews as fast into 10 pF.
      - Serious for the product's claim
-     - None in the circuit. The comparison comes with the datasheet.
-     - Not run yet. It is listed in signoff/pending.
+     - None in the circuit. The comparison was run and confirms the finding.
+     - ``make classa`` (Class-A comparison, Findings): at 478.7 uA a class-A
+       two-stage Miller amplifier slews at least 70.1 V/us rising and
+       23.4 V/us falling over the five corners on the schematic, against
+       Macslew's 16.4 and 14.3 V/us extracted, and 101 uA meets the slew,
+       bandwidth and phase margin rows. Its single NMOS pair works only from
+       0.70 V to VDD-0.40 V, with 45 to 55 dB of gain there, against
+       Macslew's 69.9 dB over the whole grid.
    * - R15
      - In power-down with OUT held by another driver the output PMOS leaks.
      - Moderate

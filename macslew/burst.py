@@ -359,6 +359,8 @@ def run(record, models, wave, results, png):
     Path(png).parent.mkdir(parents=True, exist_ok=True)
     plot(png, bursts, model_runs["tt"], transistors)
 
+    transistor_tt["wake_excursion_mv"] = [round(value, 1) for value in excursions(transistors[0], transistors[3], bursts)]
+
     guards = {guard for _, guard, _, _ in bursts}
     now = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     summary = {
@@ -380,7 +382,7 @@ def run(record, models, wave, results, png):
         errors = " ".join(f"{error:.2f}" for error in row["errors_mv"])
         print(f"{name:<16} {row['worst_error_mv']:>9.3f} {row['mean_supply_ua']:>9.2f}  {errors}")
     difference = [a - b for a, b in zip(corners["tt"]["errors_mv"], transistor_tt["errors_mv"])]
-    wake = excursions(transistors[0], transistors[3], bursts)
+    wake = transistor_tt["wake_excursion_mv"]
     print(f"tt transistors, output beyond its step on waking (mV): {' '.join(f'{value:.0f}' for value in wake)}")
     print(f"model - transistors at tt: error {min(difference):+.2f} to {max(difference):+.2f} mV, "
           f"mean supply {corners['tt']['mean_supply_ua'] - transistor_tt['mean_supply_ua']:+.2f} uA")

@@ -1,9 +1,10 @@
 import argparse
-import csv
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
+
+from macslew.values import read_records
 
 PROCESSES = ["ss", "sf", "fs", "ff"]
 SUPPLIES = [1.62, 1.98]
@@ -56,16 +57,7 @@ def directions(*configs):
 
 
 def read_values(path):
-    try:
-        with open(path, newline="") as handle:
-            records = list(csv.DictReader(handle))
-    except OSError as error:
-        raise CrossingError(f"{path}: cannot read ({error.strerror})") from None
-    if not records:
-        raise CrossingError(f"{path}: no values")
-    needed = {"row", "where", "value"}
-    if not needed <= set(records[0]):
-        raise CrossingError(f"{path}: header lacks {', '.join(sorted(needed - set(records[0])))}")
+    records = read_records(path, {"row", "where", "value"}, CrossingError)
 
     values = []
     for number, record in enumerate(records, 2):

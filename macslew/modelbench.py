@@ -7,11 +7,11 @@ SIGNOFF_DIR. Exits non-zero when a simulation or the fit fails.
 """
 
 import argparse
+import datetime
 import json
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -312,8 +312,11 @@ def collect(runs, out, corners):
     Path(out).mkdir(parents=True, exist_ok=True)
     for corner in corners:
         path = Path(runs) / "spec/model" / corner / "model.json"
-        shutil.copyfile(path, Path(out) / f"{corner}.json")
-        settle = json.loads(path.read_text())["settle"]
+        data = json.loads(path.read_text())
+        stamp = datetime.datetime.fromtimestamp(path.stat().st_mtime).strftime("%Y-%m-%d")
+        data["run"] = f"signoff sim signoff/macslew.toml model --corner {corner} (make model), {stamp}, extracted blocks"
+        (Path(out) / f"{corner}.json").write_text(json.dumps(data, indent=1) + "\n")
+        settle = data["settle"]
         print(f"{corner}: model {settle['model_ns']}, transistors {settle['transistor_ns']}, "
               f"error {settle['error_pct']:.2f} %")
 
