@@ -198,8 +198,11 @@ document.
    * - R15
      - In power-down with OUT held by another driver the output PMOS leaks.
      - Moderate
-     - A datasheet figure, not a row.
-     - Not run yet. It comes with the datasheet.
+     - None in the circuit. A datasheet figure, not a row.
+     - The datasheet's power-down bench, asleep with OUT held at 0.9 V
+       through a source: 2.40 uA from the supply and 2.33 uA into the line
+       at ff_hot, 5.13 uA and 5.06 uA at fs_hot, against 0.0725 uA with OUT
+       floating at ff_hot (``make datasheet``).
    * - R16
      - Device comments contradicted by simulation, and wake and load figures
        that a user needs.
@@ -207,8 +210,11 @@ document.
      - The comments on the switches, the VFP sink, the boost source and the
        output pair now give the simulated ranges. The peak wake current and
        the phase margin at 20 and 47 pF are datasheet figures.
-     - Comments checked against ``make op`` and the supply bench. The wake
-       and load figures are not run yet and come with the datasheet.
+     - Comments checked against ``make op`` and the supply bench. The
+       datasheet gives the peak wake supply current (2.84 mA at tt, 3.69 mA
+       at ff_hot) and the least phase margin over the grid at 20 pF (50.7
+       degrees at sf_cold, the only corner under 55) and 47 pF (35.2 to 53.0
+       degrees, under 55 at every corner). Macslew is specified for 10 pF.
 
 Runs owed from the first review
 -------------------------------
@@ -234,6 +240,5 @@ bench with ``--at sleep_us=5,20,100``).
 Runs still to come
 ------------------
 
-The model, the burst replay, the class-A comparison (R14), the power-down
-leakage with OUT held at 0.9 V (R15) and the wake and load figures (R16) come
-with the datasheet.
+None. The model, the burst replay, the class-A comparison (R14) and the
+datasheet figures of R15 and R16 have been run, each as named above.

@@ -2,8 +2,7 @@
 
 Macslew is a rail-to-rail class-AB buffer amplifier for SKY130. It drives the
 decision-threshold and common-mode lines of a burst-mode optical receiver,
-slews both edges into 10 pF with currents far above its quiescent current, and
-sleeps between bursts. It runs from 1.62 V to 1.98 V between -40 C and 85 C.
+slews both edges into 10 pF at 14 V/us or more, and sleeps between bursts. It runs from 1.62 V to 1.98 V between -40 C and 85 C.
 
 The amplifier is a two-stage Miller design. Complementary LVT input pairs are
 summed in a folded cascode. A floating class-AB control (two floating LVT
@@ -64,7 +63,7 @@ corners are the five of the locked specification.
 | Quiescent current | at most 600 uA | 479.0 uA | tt | 479.0 uA | extracted |
 | 1 mV settling, woken from sleep, typical | at most 500 ns | 115.8 ns | tt | 115.8 ns | extracted |
 | 1 mV settling, woken from sleep, every corner | at most 1000 ns | 153.6 ns | fs_hot | 115.8 ns | extracted |
-| Behavioural model against transistors | at most 15 % | not built | | | |
+| Behavioural model against transistors, 1 mV settling | at most 15 % | 3.14 % | tt | 3.14 % | model against extracted |
 | Offset sigma, 30 samples (stretch) | at most 4 mV | 3.375 mV | tt | 3.375 mV | extracted |
 | Noise at 1 MHz (stretch) | at most 20 nV/rtHz | 19.40 nV/rtHz | fs_hot | 16.24 nV/rtHz | extracted |
 
@@ -92,9 +91,45 @@ in all. The assembly that places them and draws the wires between them is
 assembly is not a sign-off cell. doc/layout.png, made by layout/picture.py,
 shows it.
 
-The open items are listed in signoff/pending, which CI prints: the
-behavioural model and its row, the burst replay, the datasheet, and the
-planted fault that comes with the model.
+The list of open items, signoff/pending, which CI prints, is empty. The
+three planted faults (both Miller capacitors on PG, the class-AB stack's sink
+on the cascode line in the top cell, and a dropped via in the input stage's
+layout) are caught by the phase margin row, the model row and LVS.
+
+## Model, burst replay and datasheet
+
+The behavioural model (macslew/model.py) is a leaky integrator clipped at the
+slew rate of the conducting pairs, followed by the output pole, with a bias
+delay and a wake charge on waking. The model bench fits it from block
+simulations at the corner (open loop over the common-mode grid, a step across
+the range, noise and a wake) and compares its 1 mV settling time on the follow
+bench's steps with the whole circuit's. `make model` gave errors of 3.1 % (tt)
+to 9.0 % (ff_hot) at the five corners.
+
+The burst record (14 bursts over 166.5 us, EN high 40.5 % of the time, 2 us
+guard) replayed by `make burst` gives output errors under 0.11 mV at the start
+of each burst's data at every corner, and a mean supply current of 198.6 uA
+on the model and 202.8 uA on the transistors at tt. On waking the transistor
+output moves up to 199 mV beyond its new level and rings for about 30 ns
+before it settles, which the model does not show. The design notes give the
+bias lines during that transient.
+
+A class-A two-stage Miller amplifier run through the same slew, ac and supply
+benches (`make classa`) slews faster than Macslew on both edges at every
+corner at the same quiescent current, and meets the slew, bandwidth and phase
+margin rows from 101 uA. Its single input pair covers only 0.70 V to
+VDD-0.40 V, with 45 to 55 dB of gain, where Macslew keeps at least 69.9 dB
+over the whole common-mode range. Into 10 pF both slew rates are set by the
+first stage's current over the Miller capacitance, so Macslew's class-AB
+output does not raise its slew rate above that of a class-A amplifier at the
+same current.
+
+`make datasheet` writes doc/datasheet.md from its own `signoff sim` runs and
+the three results above. Its figures agree with the results table. Asleep
+with OUT held at 0.9 V by another driver, the output PMOS leaks 2.33 uA into
+the line at ff_hot and 5.06 uA at fs_hot. The phase margin falls under 55
+degrees at 20 pF at sf_cold and at 47 pF at every corner, so Macslew is for
+loads up to 10 pF.
 
 ## Use
 
@@ -139,7 +174,10 @@ runs the unit tests and then `signoff run` on each configuration in signoff/.
 | `make layout` | `make gds`, then DRC, LVS, extraction and each block's own row (signoff/macslew_layout.toml) |
 | `make wires` | capacitance of the assembly's wires between blocks, from Magic, for the top cell's wire loads |
 | `make picture` | doc/layout.png from the assembly |
-| `make model`, `make burst`, `make datasheet` | not built yet, exit with an error |
+| `make model` | the model bench at the five corners; parameters and settling comparison under build/model |
+| `make burst` | the burst record on the model at the five corners and on the transistors at tt; doc/burst_replay.png |
+| `make classa` | the class-A comparison, doc/classa_comparison.rst |
+| `make datasheet` | `make model`, `make burst` and `make classa`, then the datasheet's own runs (about 30 minutes on 2 cores) and doc/datasheet.md |
 
 Macslew has no synthesisable logic: the enable path is transistors in the
 power-down block, so no RTL or digital flow is built.
