@@ -42,14 +42,14 @@ output pair off.
 ## Results
 
 The figures are from `signoff run signoff/macslew.toml`, as run by `.ci/run`
-on a clean clone of main at commit 73d9519 with an empty HOME (2026-12-25,
-342 s for the whole CI run). The five blocks are drawn, and every figure is
+on a clean clone of main at commit 3ddd5e4 with an empty HOME (2026-12-25,
+483 s for the whole CI run). The five blocks are drawn, and every figure is
 **extracted**: each block's netlist is Magic's extraction of its drawn cell
 with wire capacitance (parasitics "c"), and the wires between the blocks are
 the top cell's loads read from the drawn assembly. The verdict of that run was
-SIGNOFF OPEN, with only the behavioural model's row open. Where a row runs
-over the common-mode grid, the figure given is the least over the grid; the
-corners are the five of the locked specification.
+SIGNOFF PASS. Where a row runs over the common-mode grid, the figure given is
+the least over the grid. The corners are the five of the locked
+specification.
 
 | Row | Limit | Worst figure | Corner | Typical (tt) | Source |
 |---|---|---|---|---|---|
@@ -91,10 +91,13 @@ in all. The assembly that places them and draws the wires between them is
 assembly is not a sign-off cell. doc/layout.png, made by layout/picture.py,
 shows it.
 
-The list of open items, signoff/pending, which CI prints, is empty. The
-three planted faults (both Miller capacitors on PG, the class-AB stack's sink
-on the cascode line in the top cell, and a dropped via in the input stage's
-layout) are caught by the phase margin row, the model row and LVS.
+The list of open items, signoff/pending, which CI prints, is empty. In the
+same run the three planted faults were caught: both Miller capacitors on PG
+by the phase margin row (10.2 degrees at fs_hot and 0.9 V), the class-AB
+stack's sink on the cascode line in the top cell by the model row (24.9 % at
+tt), and a dropped via in the input stage's layout by LVS. A fourth, the bias
+block wired past the bias input switch, was caught by the power-down row
+(10.1 uA at ff_hot).
 
 ## Model, burst replay and datasheet
 
