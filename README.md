@@ -128,7 +128,11 @@ output does not raise its slew rate above that of a class-A amplifier at the
 same current.
 
 `make datasheet` writes doc/datasheet.md from its own `signoff sim` runs and
-the three results above. Its figures agree with the results table. Asleep
+the three results above. The committed datasheet was written by
+`make datasheet` on a clean clone of main at commit dda143f (2026-12-25, 55
+minutes for the whole target, model, burst replay and class-A comparison
+included); the model errors, burst figures and class-A comparison of that run
+are the ones given above. Its figures agree with the results table. Asleep
 with OUT held at 0.9 V by another driver, the output PMOS leaks 2.33 uA into
 the line at ff_hot and 5.06 uA at fs_hot. The phase margin falls under 55
 degrees at 20 pF at sf_cold and at 47 pF at every corner, so Macslew is for

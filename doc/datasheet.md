@@ -159,7 +159,7 @@ The offset bench at tt with 300 fixed-seed samples (offset300 run). The mean is 
 
 ## Burst replay
 
-The burst record tests/cases/burst_record.csv is replayed on the behavioural model at each corner and on the transistors at tt (python3 -m macslew.burst, 2026-12-25 12:40 UTC, transistors from signoff sim benches/burst.toml burst --corner tt --out build/burst/tt). The error is OUT against the burst's threshold at the moment the receiver reads it, and the supply current is the mean over the whole record, sleep included. The amplifier is awake for 40.5 % of the record, and each threshold is read at least 2.00 us after EN rises.
+The burst record tests/cases/burst_record.csv is replayed on the behavioural model at each corner and on the transistors at tt (python3 -m macslew.burst, 2026-12-25 13:29 UTC, transistors from signoff sim benches/burst.toml burst --corner tt --out build/burst/tt). The error is OUT against the burst's threshold at the moment the receiver reads it, and the supply current is the mean over the whole record, sleep included. The amplifier is awake for 40.5 % of the record, and each threshold is read at least 2.00 us after EN rises.
 
 | Case | Bursts | Worst error (mV) | Mean supply current (uA) |
 |---|---|---|---|
@@ -279,16 +279,16 @@ Notes from the comparison:
 
 | Run | Command | Date | Commit | Time | Exit |
 |---|---|---|---|---|---|
-| layout | `python3 layout/macslew.py` | 2026-12-25 | 7c4045b+changes | 0 s | 0 |
-| blocks | `signoff run signoff/macslew_layout.toml` | 2026-12-25 | 7c4045b+changes | 11 s | 0 |
-| spec | `signoff sim signoff/macslew.toml slew ac wake supply follow offset noise nobias --out build/datasheet/spec -j 2` | 2026-12-25 | 7c4045b+changes | 862 s | 0 |
-| offset300 | `signoff sim signoff/macslew.toml offset --out build/datasheet/offset300 -j 2 --corner tt --samples 300` | 2026-12-25 | 7c4045b+changes | 377 s | 0 |
-| load | `signoff sim signoff/macslew.toml ac --out build/datasheet/load -j 2 --samples 0 --at cload=20p,47p` | 2026-12-25 | 7c4045b+changes | 306 s | 1 |
-| supply_tran | `signoff sim signoff/macslew.toml slew supply --out build/datasheet/supply_tran -j 2 --corner tt --at vdd=1.62,1.98` | 2026-12-25 | 7c4045b+changes | 94 s | 1 |
-| supply_ac | `signoff sim signoff/macslew.toml ac --out build/datasheet/supply_ac -j 2 --corner tt --samples 0 --at vdd=1.62,1.98 --at vicm=0.9,vdd-0.2` | 2026-12-25 | 7c4045b+changes | 16 s | 0 |
-| temp_tran | `signoff sim signoff/macslew.toml slew supply --out build/datasheet/temp_tran -j 2 --corner tt --at temp=-40,85` | 2026-12-25 | 7c4045b+changes | 105 s | 0 |
-| temp_ac | `signoff sim signoff/macslew.toml ac --out build/datasheet/temp_ac -j 2 --corner tt --samples 0 --at temp=-40,85 --at vicm=0.9,vdd-0.2` | 2026-12-25 | 7c4045b+changes | 14 s | 0 |
-| extra | `signoff sim benches/datasheet.toml ds_noise ds_powerdown ds_wake --out build/datasheet/extra -j 2` | 2026-12-25 | 3b2616f+changes | 88 s | 0 |
+| layout | `python3 layout/macslew.py` | 2026-12-25 | dda143f | 0 s | 0 |
+| blocks | `signoff run signoff/macslew_layout.toml` | 2026-12-25 | dda143f | 10 s | 0 |
+| spec | `signoff sim signoff/macslew.toml slew ac wake supply follow offset noise nobias --out build/datasheet/spec -j 2` | 2026-12-25 | dda143f | 1004 s | 0 |
+| offset300 | `signoff sim signoff/macslew.toml offset --out build/datasheet/offset300 -j 2 --corner tt --samples 300` | 2026-12-25 | dda143f | 489 s | 0 |
+| load | `signoff sim signoff/macslew.toml ac --out build/datasheet/load -j 2 --samples 0 --at cload=20p,47p` | 2026-12-25 | dda143f | 418 s | 1 |
+| supply_tran | `signoff sim signoff/macslew.toml slew supply --out build/datasheet/supply_tran -j 2 --corner tt --at vdd=1.62,1.98` | 2026-12-25 | dda143f | 103 s | 1 |
+| supply_ac | `signoff sim signoff/macslew.toml ac --out build/datasheet/supply_ac -j 2 --corner tt --samples 0 --at vdd=1.62,1.98 --at vicm=0.9,vdd-0.2` | 2026-12-25 | dda143f | 15 s | 0 |
+| temp_tran | `signoff sim signoff/macslew.toml slew supply --out build/datasheet/temp_tran -j 2 --corner tt --at temp=-40,85` | 2026-12-25 | dda143f | 99 s | 0 |
+| temp_ac | `signoff sim signoff/macslew.toml ac --out build/datasheet/temp_ac -j 2 --corner tt --samples 0 --at temp=-40,85 --at vicm=0.9,vdd-0.2` | 2026-12-25 | dda143f | 13 s | 0 |
+| extra | `signoff sim benches/datasheet.toml ds_noise ds_powerdown ds_wake --out build/datasheet/extra -j 2` | 2026-12-25 | dda143f | 73 s | 0 |
 
 signoff sim exits 1 when a row is missed or not measured in a run. These runs did so, for the reasons that signoff printed, and none of them lacks a figure used here:
 
