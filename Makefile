@@ -35,7 +35,7 @@ sim:
 
 # device currents and margins, schematic only because extraction renumbers the devices
 op:
-	$(SIGNOFF) sim benches/op.toml op --schematic --corner tt,ss_cold,sf_cold,fs_hot,ff_hot --at vicm=0.2,0.9,$(VDD)-0.2 --out build/op
+	$(SIGNOFF) sim benches/op.toml op --schematic --corner tt,ss_cold,sf_cold,fs_hot,ff_hot --at vicm=0.2,0.9,vdd-0.2 --out build/op
 
 # hand-over of the input pairs, 10 mV common-mode steps at the slow cold corner
 cmsweep:

@@ -30,6 +30,15 @@ RINS in inps 1k
 XSLEEP vdd vss inps outs outs vss ibs macslew
 CLS outs 0 10p
 
+* a third amplifier, woken at 1 us, for the precharge boost and its one-shot
+XQ4 ibw bref vbb vbb sky130_fd_pr__pfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+VINW inw 0 {vicm}
+RINW inw inpw 1k
+VENW enwx 0 PWL(0 0 1u 0 1.001u {vdd})
+RENW enwx enw 1k
+XWAKE vdd vss inpw outw outw enw ibw macslew
+CLW outw 0 10p
+
 .control
 set num_threads=1
 op
@@ -82,8 +91,13 @@ echo "output_quiescent_ua = $&output_quiescent_ua"
 echo "output_n_margin_v = $&output_n_margin_v"
 echo "output_p_margin_v = $&output_p_margin_v"
 
+* bias detector pull-up against the present bias
+let detector_pullup_ua = abs(@m.xdut.xpd.xmp12.msky130_fd_pr__pfet_01v8[id])*1e6
+echo "detector_pullup_ua = $&detector_pullup_ua"
+
 * bottom mirror input and cascode during the falling step
 save v(out) @m.xdut.xin.xmn4.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xin.xmn6.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(vdd) v(xwake.xpd.preb) @m.xwake.xpd.xmp7.msky130_fd_pr__pfet_01v8[id] @m.xwake.xpd.xmp3.msky130_fd_pr__pfet_01v8[id]
 tran 1n 5u
 meas tran mirror_min MIN @m.xdut.xin.xmn4.msky130_fd_pr__nfet_01v8_lvt[id] from=3u to=3.6u
 meas tran cascode_min MIN @m.xdut.xin.xmn6.msky130_fd_pr__nfet_01v8_lvt[id] from=3u to=3.6u
@@ -91,6 +105,19 @@ let fall_mirror_min_ua = mirror_min*1e6
 let fall_cascode_min_ua = cascode_min*1e6
 echo "fall_mirror_min_ua = $&fall_mirror_min_ua"
 echo "fall_cascode_min_ua = $&fall_cascode_min_ua"
+
+* precharge boost while preb is low
+let half = 0.5*vecmax(v(vdd))
+meas tran boost_start WHEN v(xwake.xpd.preb)=$&half FALL=1
+meas tran boost_end WHEN v(xwake.xpd.preb)=$&half RISE=1
+meas tran boost AVG @m.xwake.xpd.xmp7.msky130_fd_pr__pfet_01v8[id] from=$&boost_start to=$&boost_end
+meas tran delay_pullup AVG @m.xwake.xpd.xmp3.msky130_fd_pr__pfet_01v8[id] from=$&boost_start to=$&boost_end
+let boost_ua = abs(boost)*1e6
+let delay_pullup_ua = abs(delay_pullup)*1e6
+let oneshot_ns = (boost_end - boost_start)*1e9
+echo "boost_ua = $&boost_ua"
+echo "delay_pullup_ua = $&delay_pullup_ua"
+echo "oneshot_ns = $&oneshot_ns"
 .endc
 
 .param vdd=1.8

@@ -3,12 +3,12 @@
 * floating current source
 XMP1 XA VFP PA PA sky130_fd_pr__pfet_01v8_lvt W=60 L=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ copy of XMP2, well on its source like it
 XMN1 PA VFN XA VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of XMN2
-XMS1 XA ENI NA VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ series switch, opens in power-down, 3 to 20 mV when on
+XMS1 XA ENI NA VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ series switch, opens in power-down, 2 to 16 mV when on
 
 * floating class-ab control
 XMP2 XG VFP PG PG sky130_fd_pr__pfet_01v8_lvt W=60 L=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ short, wide and in its own well for a low vsg, so vfp clears its sink at sf_cold
-XMN2 PG VFN XG VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about half the 45 uA branch
-XMS2 XG ENI NG VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ series switch, opens in power-down, 3 to 12 mV when on
+XMN2 PG VFN XG VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ density of XMN4, 13 to 29 uA of the 45 uA branch
+XMS2 XG ENI NG VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ series switch, opens in power-down, 2 to 12 mV when on
 
 * vfp stack
 XMP3 YP YP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=6.53 L=0.5 ad=1.894 as=1.894 pd=13.64 ps=13.64 $ 15 uA, width sets the output pmos quiescent current

@@ -22,9 +22,9 @@ XMN18 ENIB ENI VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.5
 XMP15 ENIB ENI VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the vss clamps
 
 * precharge one-shot, started by eni
-XMP3 DL ENIB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ starved pull-up, about 1 uA into the delay capacitor
+XMP3 DL ENIB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ starved pull-up, 0.7 to 2.2 uA into the delay capacitor
 XMN3 DL ENIB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets the delay node while asleep
-XCD DL VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 0.2 pF, about 200 ns with XMP3
+XCD DL VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 0.2 pF, a one-shot of 90 to 250 ns with XMP3
 XMN4 DLB DL VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 XMP4 DLB DL VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum inverter
 XMN5 PREB ENI NX VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nand of eni and the delayed low
@@ -34,7 +34,7 @@ XMP6 PREB DLB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58
 
 * bias input switch and precharge boost
 XMN7 IBIAS ENS IBIN VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide lvt, a few mV at 10 uA with its source at the reference diode
-XMP7 IBIN PREB VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 15 to 50 uA extra into the reference while preb is low
+XMP7 IBIN PREB VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 14 to 44 uA extra into the reference while preb is low
 
 * clamps to vss
 XMN8 IBIN ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follows en alone, so the detector can see the bias arrive

@@ -1,9 +1,12 @@
 Design notes
 ============
 
-These notes record each failure met while the first transistor-level version
-was brought up, with its cause and fix. Every figure is a schematic figure on
-the cells of that moment. Row figures come from
+These notes record each failure met while the amplifier was brought up,
+closed over the corners, drawn and modelled, with its cause and fix. Up to
+Drawn blocks every figure is a schematic figure on the cells of that moment.
+From Drawn blocks on, each section says whether its figures are schematic or
+extracted, and the figures of Device comments against the operating point
+are schematic figures of ``make op``. Row figures come from
 ``signoff sim signoff/macslew.toml BENCH --corner CORNER``. Operating-point
 figures (device currents, Vsg, Vds against Vdsat) come from a plain ngspice
 ``.op`` of the unity-gain buffer at 0.9 V or 0.2 V at that corner, a scratch
@@ -444,7 +447,7 @@ extracted blocks (the CI run of commit 73d9519, 2026-12-25):
      - 1.119 V
      - 1.106 V
 
-The schematic meets the issue's design target of 70 dB at fs_hot and 0.2 V;
+The schematic meets the design target of 70 dB at fs_hot and 0.2 V;
 the extracted blocks lose 2.1 dB there and give 69.93 dB, which meets the
 specification's 66 dB. The loss was not traced to a device. One possible
 cause, not tested here, is that the top sources and the output pair are drawn
@@ -453,6 +456,27 @@ device (see Drawn blocks), which would move the summing stack's Vds - Vdsat;
 ``make op`` reads device probes on the schematic only, because extraction
 renumbers the devices. On the schematic the least of the 30 mismatch samples
 is 69.66 dB.
+
+Device comments against the operating point
+-------------------------------------------
+
+A reading of the device comments against ``make op`` found four ranges that
+the circuit no longer gave. The precharge boost was given as 15 to 50 uA and
+the one-shot as about 200 ns from about 1 uA of pull-up, while a woken
+amplifier on the schematic averages 13.7 uA (sf_cold) to 43.8 uA (ff_hot) of
+boost over a one-shot of 89 ns (ff_hot) to 246 ns (ss_cold), with 0.72 to
+2.17 uA into the delay capacitor. The class-AB switches drop 2.4 to 15.4 mV
+and 2.4 to 11.7 mV, and the control NMOS carries 13.2 to 29.4 uA. The comments
+were written from the first lock's corners. They now give these ranges, and
+``make op`` prints the boost, the delay pull-up, the one-shot and the bias
+detector's pull-up (0.30 to 0.85 uA), so the next change of the power-down
+block is read against them.
+
+The same reading found that ``make op`` passed its top common mode as
+``1.8-0.2``, so the 1.62 V corners were probed at 1.6 V instead of
+VDD-0.2 V. The target now passes ``vdd-0.2``, which each corner evaluates at
+its own supply. No figure in these notes or in the design review came from
+that common mode.
 
 Behavioural model
 -----------------

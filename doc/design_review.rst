@@ -183,7 +183,8 @@ document.
      - Moderate
      - The bottom mirror, the largest share, went from 27/0.5 to 40.5/0.75.
        Each group's share is in the design notes.
-     - ``make offset300``: 3.20 mV over 300 samples at tt.
+     - ``make offset300``: 3.20 mV over 300 samples at tt on the schematic,
+       and 3.151 mV on the extracted blocks in the datasheet's offset300 run.
    * - R14
      - At equal current a class-A Miller amplifier slews as fast into 10 pF.
      - Serious for the product's claim
@@ -207,10 +208,11 @@ document.
      - Device comments contradicted by simulation, and wake and load figures
        that a user needs.
      - Moderate
-     - The comments on the switches, the VFP sink, the boost source and the
-       output pair now give the simulated ranges. The peak wake current and
+     - The comments on the switches, the VFP sink, the boost source, the
+       one-shot, the detector pull-up and the output pair give the ranges
+       that ``make op`` prints over the five corners and three common modes. The peak wake current and
        the phase margin at 20 and 47 pF are datasheet figures.
-     - Comments checked against ``make op`` and the supply bench. The
+     - Comments checked against ``make op`` (schematic) and the supply bench. The
        datasheet gives the peak wake supply current (2.84 mA at tt, 3.69 mA
        at ff_hot) and the least phase margin over the grid at 20 pF (50.7
        degrees at sf_cold, the only corner under 55) and 47 pF (35.2 to 53.0

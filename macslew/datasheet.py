@@ -942,7 +942,10 @@ def render(data, doc):
         "",
     ]
 
-    lines += ["## Typical characteristics", "", "### Input common mode", "",
+    lines += ["## Typical characteristics", "",
+              "Every curve and table in this section and under Special cases is an extracted figure, from runs of the "
+              "same configuration as the spec run (see Runs).", "",
+              "### Input common mode", "",
               f"Unity-gain bandwidth, phase margin and DC gain at the {len(data['grid'])} common modes of the grid, "
               "at each corner, from the ac runs of the spec run. The dashed lines are the limits.", "",
               _picture(PICTURES["common_mode"], "Against input common mode"), ""]
@@ -1056,7 +1059,7 @@ def render_burst(burst, corners, doc):
         "## Burst replay",
         "",
         f"The burst record {burst['record']} is replayed on the behavioural model at each corner and on the "
-        f"transistors at tt ({burst['run']}). The error is OUT against the burst's threshold at the moment the "
+        f"extracted blocks at tt ({burst['run']}). The error is OUT against the burst's threshold at the moment the "
         "receiver reads it, and the supply current is the mean over the whole record, sleep included."
         + (f" The amplifier is awake for {number(burst['duty_cycle'] * 100, 3)} % of the record, and each threshold is "
            f"read at least {number(burst['guard_us'], 3)} us after EN rises." if "duty_cycle" in burst and "guard_us" in burst else ""),
@@ -1067,7 +1070,7 @@ def render_burst(burst, corners, doc):
     for corner in corners:
         case = burst["corners"][corner]
         lines.append(f"| model, {corner} | {len(case['errors_mv'])} | {number(case['worst_error_mv'])} | {number(case['mean_supply_ua'])} |")
-    lines.append(f"| transistors, tt | {len(transistor['errors_mv'])} | {number(transistor['worst_error_mv'])} | "
+    lines.append(f"| extracted transistors, tt | {len(transistor['errors_mv'])} | {number(transistor['worst_error_mv'])} | "
                  f"{number(transistor['mean_supply_ua'])} |")
     if len(transistor["errors_mv"]) != len(modelled["errors_mv"]):
         raise DatasheetError("burst replay: the model and the transistors at tt replay different numbers of bursts")
@@ -1224,7 +1227,7 @@ def render_classa(classa, corners):
         "## Against a class-A Miller amplifier",
         "",
         f"The class-A two-stage Miller designs below were run through Macslew's own slew, ac and supply benches at the "
-        f"locked corners ({classa['runs']}). UGB is at a 0.9 V common mode. Phase margin and gain are the least over "
+        f"locked corners ({classa['runs']}). The class-A figures are schematic figures, and Macslew's are extracted. UGB is at a 0.9 V common mode. Phase margin and gain are the least over "
         "the common-mode grid where the design's input pair works.",
         "",
         "| Corner | Design | Supply (uA) | Rising (V/us) | Falling (V/us) | UGB (MHz) | Phase margin (deg) | Least gain (dB) |",

@@ -314,7 +314,8 @@ def collect(runs, out, corners):
         path = Path(runs) / "spec/model" / corner / "model.json"
         data = json.loads(path.read_text())
         stamp = datetime.datetime.fromtimestamp(path.stat().st_mtime).strftime("%Y-%m-%d")
-        data["run"] = f"signoff sim signoff/macslew.toml model --corner {corner} (make model), {stamp}, extracted blocks"
+        data["run"] = (f"make model (signoff sim signoff/macslew.toml model --corner {','.join(corners)}), {stamp}, "
+                       "extracted blocks")
         (Path(out) / f"{corner}.json").write_text(json.dumps(data, indent=1) + "\n")
         settle = data["settle"]
         print(f"{corner}: model {settle['model_ns']}, transistors {settle['transistor_ns']}, "

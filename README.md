@@ -77,10 +77,12 @@ The project's own rows, in the same run:
 | Phase margin at 0.6 V, each of 30 mismatch samples | at least 55 deg | 65.54 deg | sf_cold, sample 14 | extracted |
 | DC gain at 0.2 V, each of 30 mismatch samples | at least 66 dB | 67.33 dB | fs_hot, sample 10 | extracted |
 
-The offset of 300 fixed-seed samples at tt (`make offset300`) is 3.198 mV
-against the stretch limit of 4 mV. The 32 crossings of process, supply,
-temperature and passives (`make crossings`) are in doc/crossings.rst; each
-meets the limits of its rows.
+The offset of 300 fixed-seed samples at tt is 3.151 mV on the extracted
+blocks (the offset300 run of the datasheet) and was 3.198 mV on the schematic
+(`make offset300`, run before the blocks were drawn), against the stretch
+limit of 4 mV. The 32 crossings of process, supply, temperature and passives
+(`make crossings`, schematic) are in doc/crossings.rst. Each meets the
+limits of its rows.
 
 Area, from `signoff run signoff/macslew_layout.toml` in the same CI run
 (SIGNOFF PASS: DRC, LVS and extraction of the five blocks, one row on each
@@ -106,21 +108,22 @@ slew rate of the conducting pairs, followed by the output pole, with a bias
 delay and a wake charge on waking. The model bench fits it from block
 simulations at the corner (open loop over the common-mode grid, a step across
 the range, noise and a wake) and compares its 1 mV settling time on the follow
-bench's steps with the whole circuit's. `make model` gave errors of 3.1 % (tt)
-to 9.0 % (ff_hot) at the five corners.
+bench's steps with the whole circuit's, on the extracted blocks. `make model`
+gave errors of 3.1 % (tt) to 9.0 % (ff_hot) at the five corners.
 
 The burst record (14 bursts over 166.5 us, EN high 40.5 % of the time, 2 us
 guard) replayed by `make burst` gives output errors under 0.11 mV at the start
 of each burst's data at every corner, and a mean supply current of 198.6 uA
-on the model and 202.8 uA on the transistors at tt. On waking the transistor
-output moves up to 199 mV beyond its new level and rings for about 30 ns
+on the model and 202.8 uA on the extracted blocks at tt. On waking the
+extracted circuit's output moves up to 199 mV beyond its new level and rings for about 30 ns
 before it settles, which the model does not show. The design notes give the
 bias lines during that transient.
 
 A class-A two-stage Miller amplifier run through the same slew, ac and supply
 benches (`make classa`) slews faster than Macslew on both edges at every
 corner at the same quiescent current, and meets the slew, bandwidth and phase
-margin rows from 101 uA. Its single input pair covers only 0.70 V to
+margin rows from 101 uA. Its figures are schematic figures, against
+Macslew's extracted ones. Its single input pair covers only 0.70 V to
 VDD-0.40 V, with 45 to 55 dB of gain, where Macslew keeps at least 69.9 dB
 over the whole common-mode range. Into 10 pF both slew rates are set by the
 first stage's current over the Miller capacitance, so Macslew's class-AB
@@ -132,7 +135,10 @@ the three results above. The committed datasheet was written by
 `make datasheet` on a clean clone of main at commit dda143f (2026-12-25, 55
 minutes for the whole target, model, burst replay and class-A comparison
 included); the model errors, burst figures and class-A comparison of that run
-are the ones given above. Its figures agree with the results table. Asleep
+are the ones given above. The generator's text was changed later to name
+the source of each section, and the datasheet was rendered again from the
+same runs (`python3 -m macslew.datasheet --no-run`). Its figures agree with
+the results table. Every figure of that run is extracted. Asleep
 with OUT held at 0.9 V by another driver, the output PMOS leaks 2.33 uA into
 the line at ff_hot and 5.06 uA at fs_hot. The phase margin falls under 55
 degrees at 20 pF at sf_cold and at 47 pF at every corner, so Macslew is for
@@ -173,7 +179,7 @@ runs the unit tests and then `signoff run` on each configuration in signoff/.
 | `make tables` | gm/ID, fT and gain-per-length tables of the four core devices at each process corner, under build/tables |
 | `make size DEV=nfet GMID=14 L=0.5 ID=20e-6` | width and Vgs from those tables |
 | `make cmsweep` | ac bench at ss_cold from 0.60 V to 1.00 V common mode in 10 mV steps |
-| `make op` | the review's device probes (summing-stack and VFP-sink margins, stack and floating currents, output-pair current, floating devices asleep, bottom mirror on the falling step) at the five corners and three common modes, schematic only, under build/op |
+| `make op` | the review's device probes (summing-stack and VFP-sink margins, stack and floating currents, output-pair current, floating devices asleep, bottom mirror on the falling step, bias detector pull-up, and the precharge boost and one-shot of a third amplifier woken at 1 us) at the five corners and three common modes, schematic only, under build/op |
 | `make crossings` | ac, slew and the missing-bias bench at the 32 crossings; writes doc/crossings.rst |
 | `make offset300` | the offset bench with 300 fixed-seed samples at tt |
 | `make pdtable` | every transistor asleep at ff_hot; writes doc/powerdown_table.rst |
@@ -184,10 +190,12 @@ runs the unit tests and then `signoff run` on each configuration in signoff/.
 | `make model` | the model bench at the five corners; parameters and settling comparison under build/model |
 | `make burst` | the burst record on the model at the five corners and on the transistors at tt; doc/burst_replay.png |
 | `make classa` | the class-A comparison, doc/classa_comparison.rst |
-| `make datasheet` | `make model`, `make burst` and `make classa`, then the datasheet's own runs (about 30 minutes on 2 cores) and doc/datasheet.md |
+| `make datasheet` | `make model`, `make burst` and `make classa`, then the datasheet's own runs (37 minutes on 2 cores in the run above) and doc/datasheet.md |
 
 Macslew has no synthesisable logic: the enable path is transistors in the
-power-down block, so no RTL or digital flow is built.
+power-down block, so no RTL or digital flow is built. The constant-gm
+input stage and the 3.3 V variant on g5v0d10v5 devices are later work and
+are not built.
 
 ## Layout
 

@@ -79,6 +79,8 @@ The assembly that places the blocks and draws the wires between them is 160.08 u
 
 ## Typical characteristics
 
+Every curve and table in this section and under Special cases is an extracted figure, from runs of the same configuration as the spec run (see Runs).
+
 ### Input common mode
 
 Unity-gain bandwidth, phase margin and DC gain at the 17 common modes of the grid, at each corner, from the ac runs of the spec run. The dashed lines are the limits.
@@ -159,7 +161,7 @@ The offset bench at tt with 300 fixed-seed samples (offset300 run). The mean is 
 
 ## Burst replay
 
-The burst record tests/cases/burst_record.csv is replayed on the behavioural model at each corner and on the transistors at tt (python3 -m macslew.burst, 2026-12-25 13:29 UTC, transistors from signoff sim benches/burst.toml burst --corner tt --out build/burst/tt). The error is OUT against the burst's threshold at the moment the receiver reads it, and the supply current is the mean over the whole record, sleep included. The amplifier is awake for 40.5 % of the record, and each threshold is read at least 2.00 us after EN rises.
+The burst record tests/cases/burst_record.csv is replayed on the behavioural model at each corner and on the extracted blocks at tt (python3 -m macslew.burst, 2026-12-25 13:29 UTC, transistors from signoff sim benches/burst.toml burst --corner tt --out build/burst/tt). The error is OUT against the burst's threshold at the moment the receiver reads it, and the supply current is the mean over the whole record, sleep included. The amplifier is awake for 40.5 % of the record, and each threshold is read at least 2.00 us after EN rises.
 
 | Case | Bursts | Worst error (mV) | Mean supply current (uA) |
 |---|---|---|---|
@@ -168,7 +170,7 @@ The burst record tests/cases/burst_record.csv is replayed on the behavioural mod
 | model, sf_cold | 14 | 0.01370 | 137.9 |
 | model, fs_hot | 14 | 0.1046 | 217.1 |
 | model, ff_hot | 14 | 0.04900 | 247.7 |
-| transistors, tt | 14 | 0.01050 | 202.8 |
+| extracted transistors, tt | 14 | 0.01050 | 202.8 |
 
 At tt the model's error differs from the transistors' by at most 0.0215 mV in any burst, and its mean supply current is 4.23 uA lower.
 
@@ -178,7 +180,7 @@ On waking the transistors' output first moves away from its new level and rings 
 
 ## Behavioural model
 
-The behavioural model is compared with the transistors on the 1 mV settling time after each edge of the follow bench. Its row is judged at tt, where the error is 3.14 % against at most 15 %. The model's figures come from signoff sim signoff/macslew.toml model --corner tt (make model), 2026-12-25, extracted blocks.
+The behavioural model is compared with the transistors on the 1 mV settling time after each edge of the follow bench. Its row is judged at tt, where the error is 3.14 % against at most 15 %. The model's figures come from make model (signoff sim signoff/macslew.toml model --corner tt,ss_cold,sf_cold,fs_hot,ff_hot), 2026-12-25, extracted blocks.
 
 | Corner | Model, rising (ns) | Model, falling (ns) | Transistors, rising (ns) | Transistors, falling (ns) | Error (%) |
 |---|---|---|---|---|---|
@@ -238,7 +240,7 @@ With EN high and no current into IBIAS the amplifier stays in power-down with OU
 
 ## Against a class-A Miller amplifier
 
-The class-A two-stage Miller designs below were run through Macslew's own slew, ac and supply benches at the locked corners (python3 -m macslew.classa, 2026-12-25). UGB is at a 0.9 V common mode. Phase margin and gain are the least over the common-mode grid where the design's input pair works.
+The class-A two-stage Miller designs below were run through Macslew's own slew, ac and supply benches at the locked corners (python3 -m macslew.classa, 2026-12-25). The class-A figures are schematic figures, and Macslew's are extracted. UGB is at a 0.9 V common mode. Phase margin and gain are the least over the common-mode grid where the design's input pair works.
 
 | Corner | Design | Supply (uA) | Rising (V/us) | Falling (V/us) | UGB (MHz) | Phase margin (deg) | Least gain (dB) |
 |---|---|---|---|---|---|---|---|
