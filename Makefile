@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/macslew.toml
-BENCHES := slew ac wake supply follow offset noise nobias
+BENCHES := slew steps merit ac acboost wake reenable supply follow offset noise nobias block_boost
 
 CORNERS := tt,ss_cold,sf_cold,fs_hot,ff_hot
 CORNER ?= tt
@@ -28,7 +28,7 @@ tables:
 size:
 	$(PYTHON) -m macslew.size --dev $(DEV) --gmid $(GMID) --l $(L) --id $(ID) --corner $(CORNER) --tables build/tables
 
-sim:
+sim: gds
 	@set -e; for bench in $(BENCHES); do \
 		$(SIGNOFF) sim $(CONFIG) $$bench --corner $(corner_name) --at vdd=$(VDD) --at temp=$(T); \
 	done

@@ -4,6 +4,7 @@ macslew ac bench, loop broken for ac only at vicm, 10 pF load
 .include cells/macslew_classab.spice
 .include cells/macslew_comp.spice
 .include cells/macslew_pd.spice
+.include cells/macslew_boost.spice
 .include cells/macslew.spice
 
 VDD vdd 0 {vdd}

@@ -4,6 +4,7 @@ macslew power-down for the datasheet, two amplifiers asleep with OUT floating on
 .include cells/macslew_classab.spice
 .include cells/macslew_comp.spice
 .include cells/macslew_pd.spice
+.include cells/macslew_boost.spice
 .include cells/macslew.spice
 
 * each amplifier on its own supply so their currents read apart

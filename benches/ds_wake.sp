@@ -4,6 +4,7 @@ macslew wake current for the datasheet, two amplifiers on their own supplies wok
 .include cells/macslew_classab.spice
 .include cells/macslew_comp.spice
 .include cells/macslew_pd.spice
+.include cells/macslew_boost.spice
 .include cells/macslew.spice
 
 * trapezoidal steps ring in the supply current from step to step, which would read as a peak

@@ -4,6 +4,7 @@ macslew follow bench, woken from sleep, then 0.4 V to 1.4 V steps into 10 pF
 .include cells/macslew_classab.spice
 .include cells/macslew_comp.spice
 .include cells/macslew_pd.spice
+.include cells/macslew_boost.spice
 .include cells/macslew.spice
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13
 

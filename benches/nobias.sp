@@ -4,6 +4,7 @@ macslew missing-bias bench, supply ramped with EN high, IBIAS open on one amplif
 .include cells/macslew_classab.spice
 .include cells/macslew_comp.spice
 .include cells/macslew_pd.spice
+.include cells/macslew_boost.spice
 .include cells/macslew.spice
 
 * each amplifier on its own supply source, ramped in 10 us

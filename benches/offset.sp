@@ -4,6 +4,7 @@ macslew offset bench, unity gain at 0.9 V, one mismatch sample a run
 .include cells/macslew_classab.spice
 .include cells/macslew_comp.spice
 .include cells/macslew_pd.spice
+.include cells/macslew_boost.spice
 .include cells/macslew.spice
 
 VDD vdd 0 {vdd}

@@ -4,6 +4,7 @@ macslew operating point, unity gain at vicm, with device currents and margins on
 .include cells/macslew_classab.spice
 .include cells/macslew_comp.spice
 .include cells/macslew_pd.spice
+.include cells/macslew_boost.spice
 .include cells/macslew.spice
 
 VDD vdd 0 {vdd}

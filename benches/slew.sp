@@ -4,6 +4,7 @@ macslew slew bench, unity gain, 0.4 V to 1.4 V and back into 10 pF
 .include cells/macslew_classab.spice
 .include cells/macslew_comp.spice
 .include cells/macslew_pd.spice
+.include cells/macslew_boost.spice
 .include cells/macslew.spice
 
 VDD vdd 0 {vdd}

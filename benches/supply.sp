@@ -4,6 +4,7 @@ macslew supply bench, quiescent current enabled, then power-down for sleep_us
 .include cells/macslew_classab.spice
 .include cells/macslew_comp.spice
 .include cells/macslew_pd.spice
+.include cells/macslew_boost.spice
 .include cells/macslew.spice
 
 VDD vdd 0 {vdd}
@@ -69,5 +70,5 @@ end
 .endc
 
 .param vdd=1.8
-.param sleep_us=100
+.param sleep_us=300
 .end

@@ -4,6 +4,7 @@ macslew wake bench, enable rises with the input at 0.9 V, output from VSS and fr
 .include cells/macslew_classab.spice
 .include cells/macslew_comp.spice
 .include cells/macslew_pd.spice
+.include cells/macslew_boost.spice
 .include cells/macslew.spice
 
 VDD vdd 0 {vdd}

@@ -1,12 +1,13 @@
 .subckt macslew VDD VSS INP INN OUT EN IBIAS
-XBIAS VDD VSS IBIN VBN VCN VBP VCP macslew_bias
+XBIAS VDD VSS IBIN VBN VCN VBP VCP VBN2 VBP2 PRE macslew_bias
 XIN VDD VSS INP INN VBN VCN VBP VCP PA NA PG NG macslew_input
-XAB VDD VSS ENI VBN VBP VFP VFN PA NA PG NG OUT macslew_classab
+XAB VDD VSS ENI VBN2 VBP2 VFP VFN PA NA PG NG OUT macslew_classab
 XCOMP VSS OUT PG NG macslew_comp
-XPD VDD VSS EN ENI IBIAS IBIN VBN VCN VBP VCP VFP VFN PG NG NA macslew_pd
+XPD VDD VSS EN ENI ENB IBIAS IBIN PRE VBN VCN VBP VCP VBN2 VBP2 VFP VFN PG NG NA BN BP macslew_pd
+XBST VDD VSS ENB INP INN VBN2 VBP2 PG NG BN BP macslew_boost
 
-* wires between the blocks, from the extraction of the drawn assembly's straps
-* alone; coupling to VDD and VSS is counted to ground, coupling under 1 fF is left out
+* wires between the blocks, from the extraction of the first drawn assembly's
+* straps alone; coupling to VDD and VSS is counted to ground, coupling under 1 fF is left out
 CWOUT OUT VSS 3.8f $ met3 strap from the class-ab to the capacitor plates
 CWPG PG VSS 11.4f $ channel track and drops, 9.1 fF to substrate and 2.3 fF to vss
 CWNG NG VSS 9.4f $ channel track and drops, 7.4 fF to substrate and 2.0 fF to the rails
@@ -36,4 +37,17 @@ CXVCNVCP VCN VCP 4.9f $ neighbouring channel tracks
 CXVCNVBP VCN VBP 1.5f $ drops beside each other at the input block
 CXVCPIBIN VCP IBIN 2.3f $ drops beside each other at the bias block
 CXVFPVFN VFP VFN 2.7f $ neighbouring channel tracks
+
+* estimated loads of the second version's own nets until it is drawn, each
+* taken as a channel track of the first assembly's length
+CWBPG PG VSS 6f $ strap from the boost to the output gates
+CWBNG NG VSS 6f $ strap from the boost to the output gates
+CWBINP INP VSS 3f $ input leads to the boost's sense pairs
+CWBINN INN VSS 3f $ input leads to the boost's sense pairs
+CWVBN2 VBN2 VSS 4f $ channel track to the class-ab, boost and power-down blocks
+CWVBP2 VBP2 VSS 4f $ channel track to the class-ab, boost and power-down blocks
+CWPRE PRE VSS 2f $ power-down to bias strap
+CWENB ENB VSS 2f $ power-down to boost strap
+CWBN BN VSS 2f $ boost mirror line to its power-down clamp
+CWBP BP VSS 2f $ boost mirror line to its power-down clamp
 .ends macslew

@@ -1,10 +1,10 @@
 .subckt macslew_comp VSS OUT PG NG
 
 * pmos gate path
-XCP CP OUT sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ 1.8 pF, top plate on the resistor side
-XRP CP PG VSS sky130_fd_pr__res_high_po W=1.41 L=6.2 $ about 1.7 kohm, zero on the output pole
+XCP CP OUT sky130_fd_pr__cap_mim_m3_1 W=42 L=42 $ 3.6 pF, so both pairs give 10 to 20 MHz at 0.9 V; top plate on the resistor side
+XRP CP PG VSS sky130_fd_pr__res_high_po W=1.41 L=12 $ about 3 kohm, zero near the unity-gain frequency for phase margin with the boost partway on
 
 * nmos gate path
-XCN CN OUT sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ 1.8 pF, top plate on the resistor side
-XRN CN NG VSS sky130_fd_pr__res_high_po W=1.41 L=6.2 $ about 1.7 kohm, zero on the output pole
+XCN CN OUT sky130_fd_pr__cap_mim_m3_1 W=42 L=42 $ 3.6 pF, so both pairs give 10 to 20 MHz at 0.9 V; top plate on the resistor side
+XRN CN NG VSS sky130_fd_pr__res_high_po W=1.41 L=12 $ about 3 kohm, zero near the unity-gain frequency for phase margin with the boost partway on
 .ends macslew_comp

@@ -11,14 +11,14 @@ XMP2 BL INN TP TP sky130_fd_pr__pfet_01v8_lvt W=30 L=0.5 ad=8.7 as=8.7 pd=60.58 
 XMP3 TP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=108 L=1 ad=31.32 as=31.32 pd=216.58 ps=216.58 $ itp = 45 uA, 4.5 units
 
 * top summing sources and cascodes
-XMP4 FL VBP VDD VDD sky130_fd_pr__pfet_01v8 W=162 L=1 ad=46.98 as=46.98 pd=324.58 ps=324.58 $ itop = 1.5 itn = 67.5 uA, 6.75 units, large area for offset
-XMP5 FR VBP VDD VDD sky130_fd_pr__pfet_01v8 W=162 L=1 ad=46.98 as=46.98 pd=324.58 ps=324.58 $ matched to XMP4
-XMP6 PA VCP FL VDD sky130_fd_pr__pfet_01v8 W=150 L=1 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ cascode, l = 1 for output resistance at ff_hot
-XMP7 PG VCP FR VDD sky130_fd_pr__pfet_01v8 W=150 L=1 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ matched to XMP6
+XMP4 FL VBP VDD VDD sky130_fd_pr__pfet_01v8 W=132 L=1 ad=38.28 as=38.28 pd=264.58 ps=264.58 $ itop = 55 uA, 5.5 units, 10 uA above itn so the bottom mirror keeps current on a fall; large area for offset
+XMP5 FR VBP VDD VDD sky130_fd_pr__pfet_01v8 W=132 L=1 ad=38.28 as=38.28 pd=264.58 ps=264.58 $ matched to XMP4
+XMP6 PA VCP FL VDD sky130_fd_pr__pfet_01v8 W=122 L=1 ad=35.38 as=35.38 pd=244.58 ps=244.58 $ cascode, l = 1 for output resistance at ff_hot
+XMP7 PG VCP FR VDD sky130_fd_pr__pfet_01v8 W=122 L=1 ad=35.38 as=35.38 pd=244.58 ps=244.58 $ matched to XMP6
 
 * bottom mirror, lvt at the output nmos density so na sits at ng
-XMN4 BL NA VSS VSS sky130_fd_pr__nfet_01v8_lvt W=40.5 L=0.75 ad=11.745 as=11.745 pd=81.58 ps=81.58 $ w/l 0.27 of the output nmos so na sits at ng, l = 0.75 for matching
-XMN5 BR NA VSS VSS sky130_fd_pr__nfet_01v8_lvt W=40.5 L=0.75 ad=11.745 as=11.745 pd=81.58 ps=81.58 $ matched to XMN4
-XMN6 NA VCN BL VSS sky130_fd_pr__nfet_01v8_lvt W=32.4 L=1 ad=9.396 as=9.396 pd=65.38 ps=65.38 $ cascode, l = 1 for output resistance, diode taken at its drain
-XMN7 NG VCN BR VSS sky130_fd_pr__nfet_01v8_lvt W=32.4 L=1 ad=9.396 as=9.396 pd=65.38 ps=65.38 $ matched to XMN6
+XMN4 BL NA VSS VSS sky130_fd_pr__nfet_01v8_lvt W=33 L=0.75 ad=9.57 as=9.57 pd=66.58 ps=66.58 $ at the output nmos density so na sits at ng, l = 0.75 for matching
+XMN5 BR NA VSS VSS sky130_fd_pr__nfet_01v8_lvt W=33 L=0.75 ad=9.57 as=9.57 pd=66.58 ps=66.58 $ matched to XMN4
+XMN6 NA VCN BL VSS sky130_fd_pr__nfet_01v8_lvt W=26.4 L=1 ad=7.656 as=7.656 pd=53.38 ps=53.38 $ cascode, l = 1 for output resistance, diode taken at its drain
+XMN7 NG VCN BR VSS sky130_fd_pr__nfet_01v8_lvt W=26.4 L=1 ad=7.656 as=7.656 pd=53.38 ps=53.38 $ matched to XMN6
 .ends macslew_input

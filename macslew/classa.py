@@ -2,15 +2,18 @@ import argparse
 import datetime
 import json
 import math
+import os
 import re
 import shutil
 import subprocess
 import sys
+import time
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = Path("build/classa")
+SEARCH = RUNS / "search"
 CONFIG = "benches/classa.toml"
 MACSLEW_CONFIG = "signoff/macslew.toml"
 LIMITS = "signoff/macslew.limits.toml"
@@ -25,7 +28,28 @@ DESIGNS = (
     ("class-A, least current", "classa_lean"),
 )
 REFERENCE_VICM = "0.9"
+REFERENCE_CORNER = "tt"
 FIGURES = ("iq_ua", "slew_rise_vus", "slew_fall_vus", "ugb_mhz", "pm_deg_min", "gain_db_min")
+LOAD_PF = 10.0
+EQUAL_TOLERANCE = 0.05
+
+# locked rows that every design is held to, by figure
+ROWS = {
+    "slew_rise_vus": "slew_rise",
+    "slew_fall_vus": "slew_fall",
+    "ugb_mhz": "ugb",
+    "pm_deg_min": "phase_margin",
+    "gain_db_min": "dc_gain",
+}
+
+# bounded search for the least current, cheapest sizing first; each entry is
+# (output source units, Miller capacitor side in um, nulling resistor length in um)
+SEARCH_SIZINGS = (
+    (10, 33, 14), (10, 36, 13),
+    (11, 33, 14), (11, 36, 13),
+    (12, 33, 14), (12, 36, 13),
+    (13, 33, 14), (13, 36, 13),
+)
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -34,21 +58,34 @@ class ClassAError(Exception):
     pass
 
 
+def jobs():
+    value = os.environ.get("CLASSA_JOBS", "2")
+    if not value.isdigit() or int(value) < 1:
+        raise ClassAError(f"CLASSA_JOBS must be a positive count, not {value!r}")
+    return value
+
+
 # limits
 
+def load_toml(path):
+    try:
+        with open(ROOT / path, "rb") as handle:
+            return tomllib.load(handle)
+    except OSError as error:
+        raise ClassAError(f"{path}: cannot read ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ClassAError(f"{path}: {error}") from None
+
+
 def locked_corners(path=LIMITS):
-    with open(ROOT / path, "rb") as handle:
-        data = tomllib.load(handle)
-    corners = [corner["name"] for corner in data.get("corner", [])]
+    corners = [corner["name"] for corner in load_toml(path).get("corner", [])]
     if not corners:
         raise ClassAError(f"{path}: no corners")
     return corners
 
 
 def vicm_grid(path=LIMITS, row="phase_margin"):
-    with open(ROOT / path, "rb") as handle:
-        data = tomllib.load(handle)
-    for spec in data.get("spec", []):
+    for spec in load_toml(path).get("spec", []):
         if spec.get("name") == row:
             points = spec.get("at", {}).get("vicm")
             if not isinstance(points, list) or not points:
@@ -57,14 +94,62 @@ def vicm_grid(path=LIMITS, row="phase_margin"):
     raise ClassAError(f"{path}: no row {row}")
 
 
+def row_limits(path=LIMITS):
+    specs = {spec.get("name"): spec for spec in load_toml(path).get("spec", [])}
+    limits = {}
+    for key, name in ROWS.items():
+        if name not in specs or "min" not in specs[name]:
+            raise ClassAError(f"{path}: no lower limit for row {name}")
+        limits[key] = float(specs[name]["min"])
+    return limits
+
+
 def vicm_volts(label, vdd):
     match = re.fullmatch(rf"vdd-({NUMBER})", label)
     return vdd - float(match.group(1)) if match else float(label)
 
 
+def macslew_source(path=MACSLEW_CONFIG):
+    # macslew's figures are extracted only where every block it lists has a layout
+    config = load_toml(path)
+    library = config.get("library", {})
+    cells = {name: dict(library) for name in library.get("cells", [])}
+    for entry in config.get("cell", []):
+        cells.setdefault(entry.get("name"), {}).update(entry)
+    if not cells:
+        raise ClassAError(f"{path}: lists no cells")
+    undrawn = sorted(name for name, keys in cells.items() if "layout" not in keys)
+    return ("extracted" if not undrawn else "schematic"), undrawn
+
+
 # bench copies
 
-def derive_deck(text, cell):
+def read_cell(cell, folder="cells"):
+    path = ROOT / folder / f"{cell}.spice"
+    try:
+        return path.read_text()
+    except OSError as error:
+        raise ClassAError(f"{path}: cannot read ({error.strerror})") from None
+
+
+def instances(text):
+    found = []
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0].upper().startswith("X"):
+            found.append(words)
+    return found
+
+
+def cell_blocks(text):
+    blocks = []
+    for words in instances(text):
+        if re.fullmatch(r"macslew_\w+", words[-1]) and words[-1] not in blocks:
+            blocks.append(words[-1])
+    return blocks
+
+
+def derive_deck(text, cell, blocks, folder="cells"):
     lines = text.splitlines()
     includes = [index for index, line in enumerate(lines) if re.match(r"\.include\s+cells/macslew\w*\.spice\s*$", line)]
     duts = [index for index, line in enumerate(lines) if re.match(r"XDUT\s.*\smacslew\s*$", line, re.IGNORECASE)]
@@ -73,10 +158,12 @@ def derive_deck(text, cell):
     if len(duts) != 1:
         raise ClassAError(f"deck has {len(duts)} XDUT lines instantiating macslew, expected 1")
 
+    # the blocks that the cell instantiates are included as they are, ahead of it
     out = []
     for index, line in enumerate(lines):
         if index == includes[0]:
-            out.append(f".include cells/{cell}.spice")
+            out += [f".include cells/{block}.spice" for block in blocks]
+            out.append(f".include {folder}/{cell}.spice")
         elif index in includes:
             continue
         elif index == duts[0]:
@@ -108,37 +195,123 @@ def drop_inner_probes(lines):
     return kept
 
 
-def write_decks(folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    for _, cell in DESIGNS[1:]:
+def write_decks(target, cells, folder="cells"):
+    target.mkdir(parents=True, exist_ok=True)
+    for cell in cells:
+        blocks = cell_blocks(read_cell(cell, folder))
+        if not blocks:
+            raise ClassAError(f"{folder}/{cell}.spice instantiates no macslew block")
         for bench in BENCHES:
             text = (ROOT / "benches" / f"{bench}.sp").read_text()
-            (folder / f"{bench}_{cell}.sp").write_text(derive_deck(text, cell))
+            (target / f"{bench}_{cell}.sp").write_text(derive_deck(text, cell, blocks, folder))
+
+
+# search sizings
+
+def junctions(width):
+    return f"ad={width * 0.29:.4g} as={width * 0.29:.4g} pd={2 * width + 0.58:.4g} ps={2 * width + 0.58:.4g}"
+
+
+def unit_source(bias_text=None):
+    # the output source copies the bias block's pmos density, a half unit
+    # of 12/1 at 5 uA on the vbp line, so a unit of 10 uA is twice its width
+    for words in instances(bias_text if bias_text is not None else read_cell("macslew_bias")):
+        if words[0].upper() == "XMB11":
+            sizes = dict(re.findall(rf"\b([WL])=({NUMBER})", " ".join(words)))
+            return 2 * float(sizes["W"]), float(sizes["L"])
+    raise ClassAError("macslew_bias has no XMB11 half-unit source on vbp")
+
+
+def candidate_name(units, side, length):
+    return f"classa_u{units}_c{side}_r{length:g}".replace(".", "p")
+
+
+def candidate(template, name, units, side, length, unit_width):
+    # output source of the given units, output nmos at the template's density per unit,
+    # square Miller capacitor and nulling resistor; comments do not carry over
+    devices = {words[0].upper(): words for words in instances(template)}
+    for needed in ("XMP1", "XMN1", "XCC", "XRZ"):
+        if needed not in devices:
+            raise ClassAError(f"template has no {needed}")
+    source_width = units * unit_width
+    nmos = dict(re.findall(rf"\b([WL])=({NUMBER})", " ".join(devices["XMN1"])))
+    source = dict(re.findall(rf"\b([WL])=({NUMBER})", " ".join(devices["XMP1"])))
+    nmos_width = float(nmos["W"]) * source_width / float(source["W"])
+
+    out = []
+    for line in template.splitlines():
+        body = line.split("$")[0].rstrip()
+        words = body.split()
+        head = words[0].upper() if words else ""
+        if head.startswith(".SUBCKT") or head.startswith(".ENDS"):
+            body = re.sub(r"\bclassa_\w+", name, body)
+        elif head == "XMP1":
+            body = " ".join(words[:6]) + f" W={source_width:g} L={source['L']} {junctions(source_width)}"
+        elif head == "XMN1":
+            body = " ".join(words[:6]) + f" W={nmos_width:.4g} L={nmos['L']} {junctions(nmos_width)}"
+        elif head == "XCC":
+            body = " ".join(words[:4]) + f" W={side:g} L={side:g}"
+        elif head == "XRZ":
+            body = re.sub(rf"\bL={NUMBER}", f"L={length:g}", body)
+        elif body.startswith("*"):
+            continue
+        out.append(body)
+    return "\n".join(out) + "\n"
+
+
+def write_search(folder=SEARCH):
+    target = ROOT / folder
+    cells = target / "cells"
+    cells.mkdir(parents=True, exist_ok=True)
+    template = read_cell("classa_lean")
+    unit_width, _ = unit_source()
+    names = []
+    for units, side, length in SEARCH_SIZINGS:
+        name = candidate_name(units, side, length)
+        (cells / f"{name}.spice").write_text(candidate(template, name, units, side, length, unit_width))
+        names.append(name)
+    write_decks(target / "decks", names, str(folder / "cells"))
+    config = [
+        f'include = "{LIMITS}"',
+        "",
+        "[vars]",
+        f'design = "{names[0]}"',
+        "",
+        "[library]",
+        'cells = ["macslew_bias", "macslew_input"]',
+        'schematic = "cells/{cell}.spice"',
+        "",
+    ]
+    for name in names:
+        config += ["[[cell]]", f'name = "{name}"', f'schematic = "{folder}/cells/{name}.spice"', ""]
+    for bench in BENCHES:
+        config += ["[[bench]]", f'name = "{bench}"', f'deck = "{folder}/decks/{bench}_$design.sp"']
+        if bench == "slew":
+            config.append('post = "python3 -m macslew.measure slew"')
+        config.append("")
+    (target / "search.toml").write_text("\n".join(config))
+    return names
 
 
 # runs
 
-def run_command(cell, corner):
-    out = RUNS / f"{cell}_{corner}"
-    common = ["--corner", corner, "--samples", "0", "-j", "2", "--out", str(out)]
+def run_command(cell, corner, out, config=CONFIG):
+    common = ["--corner", corner, "--schematic", "--samples", "0", "-j", jobs(), "--out", str(out)]
     if cell == "macslew":
         return ["signoff", "sim", MACSLEW_CONFIG, *BENCHES, *common]
-    return ["signoff", "sim", CONFIG, *BENCHES, "--schematic", "-D", f"design={cell}", *common]
+    return ["signoff", "sim", config, *BENCHES, "-D", f"design={cell}", *common]
 
 
-def log_path(cell, corner):
-    return RUNS / f"{cell}_{corner}.log"
-
-
-def simulate(cell, corner):
-    command = run_command(cell, corner)
+def simulate(cell, corner, folder=RUNS, config=CONFIG):
+    command = run_command(cell, corner, folder / f"{cell}_{corner}", config)
+    log = ROOT / folder / f"{cell}_{corner}.log"
     print(" ".join(command), flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (ROOT / log_path(cell, corner)).write_text(result.stdout + result.stderr)
+    log.write_text(result.stdout + result.stderr)
     # signoff exits with 1 when a row misses its limit, which the class-A cells do
-    # on power-down and gain; a run that gave no figures is caught when the log is read
+    # on power-down; a run that gave no figures is caught when the log is read
     if result.returncode not in (0, 1):
-        raise ClassAError(f"{' '.join(command)} exited with {result.returncode}; see {log_path(cell, corner)}")
+        raise ClassAError(f"{' '.join(command)} exited with {result.returncode}; see {log}")
 
 
 # signoff's printed figures
@@ -159,8 +332,7 @@ def read_log(path):
         key = (bench, corner, at.get("vicm"))
         if key in runs:
             raise ClassAError(f"{path}:{number}: second record of {bench} at {corner} {conditions.strip()}")
-        pairs = re.fullmatch(rf"(\w+={NUMBER})(, \w+={NUMBER})*", rest)
-        if pairs:
+        if re.fullmatch(rf"(\w+={NUMBER})(, \w+={NUMBER})*", rest):
             figures = {}
             for item in rest.split(", "):
                 name, value = item.split("=", 1)
@@ -202,19 +374,18 @@ def figure(runs, key, name, where):
     return run["figures"][name]
 
 
-def working(gain, ugb):
-    # a single pair is taken to work where both the dc gain and the bandwidth are
-    # at least half their figures at 0.9 V; macslew's two pairs hand over inside
-    # the grid, so its bandwidth halves by design and it is judged on the whole grid
-    gain_ref, ugb_ref = gain.get(REFERENCE_VICM), ugb.get(REFERENCE_VICM)
-    if gain_ref is None or ugb_ref is None:
-        raise ClassAError(f"no gain or bandwidth at {REFERENCE_VICM} V to judge the input pair by")
-    return [label for label in gain
-            if gain[label] is not None and ugb[label] is not None
-            and gain[label] >= gain_ref - 20 * math.log10(2) and ugb[label] >= ugb_ref / 2]
+def least(values):
+    # the least of the figures and the point that gave it; a missing figure is the worst
+    if not values:
+        raise ClassAError("no figures to pick the least from")
+    missing = [label for label, value in values.items() if value is None]
+    if missing:
+        return None, missing[0]
+    label = min(values, key=values.get)
+    return values[label], label
 
 
-def corner_figures(runs, corner, grid, notes, single_pair=True):
+def corner_figures(runs, corner, grid, notes):
     gain, ugb, phase = {}, {}, {}
     for label in grid:
         run = runs.get(("ac", corner, label))
@@ -231,57 +402,105 @@ def corner_figures(runs, corner, grid, notes, single_pair=True):
         ugb[label] = figure(runs, ("ac", corner, label), "ugb_mhz", where)
         phase[label] = figure(runs, ("ac", corner, label), "pm_deg", where)
 
-    inside = working(gain, ugb) if single_pair else [label for label in grid if phase[label] is not None]
-    if not inside:
-        raise ClassAError(f"the input pair works nowhere on the grid at {corner}")
+    if REFERENCE_VICM not in ugb:
+        raise ClassAError(f"the common-mode grid has no {REFERENCE_VICM} V point")
+    pm_min, pm_at = least(phase)
+    gain_min, gain_at = least(gain)
     return {
         "iq_ua": figure(runs, ("supply", corner, None), "iq_ua", corner),
         "slew_rise_vus": figure(runs, ("slew", corner, None), "rise_vus", corner),
         "slew_fall_vus": figure(runs, ("slew", corner, None), "fall_vus", corner),
         "ugb_mhz": ugb[REFERENCE_VICM],
-        "pm_deg_min": min(phase[label] for label in inside if phase[label] is not None),
-        "gain_db_min": min(gain[label] for label in inside),
+        "pm_deg_min": pm_min,
+        "pm_vicm": pm_at,
+        "gain_db_min": gain_min,
+        "gain_vicm": gain_at,
         "gain_db_by_vicm": gain,
         "pm_deg_by_vicm": phase,
-    }, inside
+    }
+
+
+def figure_of_merit(figures):
+    # slower edge times the load over the quiescent current: (V/us) pF / mA
+    edges = (figures["slew_rise_vus"], figures["slew_fall_vus"])
+    if None in edges or not figures["iq_ua"] or figures["iq_ua"] <= 0:
+        raise ClassAError("a figure of merit needs both edges and a positive supply current")
+    return min(edges) * LOAD_PF / (figures["iq_ua"] / 1000)
+
+
+def worst(table, key, corners):
+    # least value over the corners and its corner; a corner without the figure is the worst
+    found = {corner: table[corner][key] for corner in corners}
+    value, corner = least(found)
+    return value, corner
+
+
+def misses(table, corners, limits):
+    missed = []
+    for key, name in ROWS.items():
+        short = [corner for corner in corners if table[corner][key] is None or table[corner][key] < limits[key]]
+        if short:
+            missed.append((name, short))
+    return missed
+
+
+def collect_design(cell, corners, grid, folder=RUNS):
+    notes, table = [], {}
+    for corner in corners:
+        runs = read_log(ROOT / folder / f"{cell}_{corner}.log")
+        table[corner] = corner_figures(runs, corner, grid, notes)
+    return table, notes
 
 
 def collect(corners, grid, folder=RUNS):
-    designs, ranges = [], {}
+    designs = []
     for name, cell in DESIGNS:
-        notes, table = [], {}
-        for corner in corners:
-            runs = read_log(ROOT / folder / f"{cell}_{corner}.log")
-            table[corner], ranges[(cell, corner)] = corner_figures(runs, corner, grid, notes, cell != "macslew")
-        designs.append({"name": name, "cell": cell, "corners": table, "notes": notes})
-    return designs, ranges
+        table, notes = collect_design(cell, corners, grid, folder)
+        designs.append({
+            "name": name, "cell": cell, "corners": table, "notes": notes,
+            "fom": figure_of_merit(table[REFERENCE_CORNER]),
+        })
+    return designs
+
+
+def search(corners, grid, limits, simulate_runs=True, folder=SEARCH):
+    # cheapest sizing first; once one passes every row, dearer ones are not run
+    names = write_search(folder) if simulate_runs else [candidate_name(*sizing) for sizing in SEARCH_SIZINGS]
+    config = str(folder / "search.toml")
+    tried = []
+    for sizing, name in zip(SEARCH_SIZINGS, names):
+        if any(entry["passes"] for entry in tried) and sizing[0] > min(entry["units"] for entry in tried if entry["passes"]):
+            break
+        if simulate_runs:
+            for corner in corners:
+                simulate(name, corner, folder, config)
+        table, _ = collect_design(name, corners, grid, folder)
+        missed = misses(table, corners, limits)
+        tried.append({
+            "cell": name, "units": sizing[0], "side_um": sizing[1], "rz_length_um": sizing[2],
+            "iq_ua": table[REFERENCE_CORNER]["iq_ua"],
+            "worst": {key: worst(table, key, corners) for key in ROWS},
+            "missed": missed, "passes": not missed,
+        })
+    passing = [entry for entry in tried if entry["passes"]]
+    chosen = min(passing, key=lambda entry: entry["iq_ua"]) if passing else None
+    return tried, chosen
 
 
 # document
 
-def cell_sizes(cell, reference_ua=10.0):
-    path = ROOT / "cells" / f"{cell}.spice"
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise ClassAError(f"{path}: cannot read ({error.strerror})") from None
+def cell_sizes(text, unit_width):
     devices = {}
-    for line in text.splitlines():
-        words = line.split("$")[0].split()
-        if words and words[0].upper().startswith("X"):
-            sizes = dict(re.findall(rf"\b([WL])=({NUMBER})", " ".join(words)))
-            if "W" in sizes and "L" in sizes:
-                devices[words[0].upper()] = (float(sizes["W"]), float(sizes["L"]))
-    missing = [name for name in ("XMB1", "XMN3", "XMN4", "XCC", "XRZ") if name not in devices]
+    for words in instances(text):
+        sizes = dict(re.findall(rf"\b([WL])=({NUMBER})", " ".join(words)))
+        if "W" in sizes and "L" in sizes:
+            devices[words[0].upper()] = (float(sizes["W"]), float(sizes["L"]))
+    missing = [name for name in ("XMP1", "XMN1", "XCC", "XRZ") if name not in devices]
     if missing:
-        raise ClassAError(f"{path}: no {', '.join(missing)} with W and L")
-    unit_width, unit_length = devices["XMB1"]
-    for name in ("XMN3", "XMN4"):
-        if devices[name][1] != unit_length:
-            raise ClassAError(f"{path}: {name} has L {devices[name][1]:g}, the reference {unit_length:g}")
+        raise ClassAError(f"no {', '.join(missing)} with W and L")
     return {
-        "tail_ua": round(reference_ua * devices["XMN3"][0] / unit_width, 3),
-        "load_ua": round(reference_ua * devices["XMN4"][0] / unit_width, 3),
+        "units": devices["XMP1"][0] / unit_width,
+        "nmos": devices["XMN1"],
         "cc": devices["XCC"],
         "rz": devices["XRZ"],
     }
@@ -289,18 +508,6 @@ def cell_sizes(cell, reference_ua=10.0):
 
 def text(value, digits=1):
     return "n/a" if value is None else f"{value:.{digits}f}"
-
-
-def corner_supplies(path=LIMITS):
-    with open(ROOT / path, "rb") as handle:
-        data = tomllib.load(handle)
-    return {corner["name"]: float(corner["vdd"]) for corner in data["corner"]}
-
-
-def pair_range(inside, grid, vdd):
-    volts = sorted(vicm_volts(label, vdd) for label in inside)
-    everywhere = len(inside) == len(grid)
-    return volts[0], volts[-1], everywhere
 
 
 def list_table(header, rows):
@@ -311,89 +518,85 @@ def list_table(header, rows):
     return lines
 
 
-def worst(design, corners, key):
-    values = [(design["corners"][corner][key], corner) for corner in corners if design["corners"][corner][key] is not None]
-    return min(values) if values else (None, None)
+def corner_supplies(path=LIMITS):
+    return {corner["name"]: float(corner["vdd"]) for corner in load_toml(path)["corner"]}
 
 
-def where(found, corners):
-    if len(found) == len(corners):
-        return "at every corner"
-    return "at " + ", ".join(found[:-1]) + (" and " if len(found) > 1 else "") + found[-1]
+def joined(items):
+    items = list(items)
+    if len(items) < 2:
+        return "".join(items)
+    return ", ".join(items[:-1]) + " and " + items[-1]
 
 
-def findings(designs, corners, ranges, supplies, grid):
+def findings(designs, corners, limits, chosen, overhead_ua):
     macslew, equal, lean = designs
+    reference = REFERENCE_CORNER
     sentences = []
 
-    iq_equal, iq_macslew = equal["corners"]["tt"]["iq_ua"], macslew["corners"]["tt"]["iq_ua"]
-    ahead, worst_edges = {}, []
-    for key, edge in (("slew_rise_vus", "rising"), ("slew_fall_vus", "falling")):
-        ahead[edge] = all(equal["corners"][corner][key] > macslew["corners"][corner][key] for corner in corners)
-        other, other_corner = worst(equal, corners, key)
-        own, own_corner = worst(macslew, corners, key)
-        worst_edges.append(f"its worst {edge} edge is {other:.1f} V/us ({other_corner}) against Macslew's "
-                           f"{own:.1f} V/us ({own_corner})")
-    faster = [edge for edge in ahead if ahead[edge]]
-    if len(faster) == 2:
-        verdict = "slews faster than Macslew on both edges at every corner"
-    elif faster:
-        verdict = f"slews faster than Macslew at every corner on the {faster[0]} edge only"
-    else:
-        verdict = "does not slew faster than Macslew at every corner on either edge"
-    sentences.append(f"At Macslew's quiescent current ({iq_equal:.1f} uA against {iq_macslew:.1f} uA at tt) the "
-                     f"class-A amplifier {verdict}. Taking each design's worst corner, {worst_edges[0]}, and "
-                     f"{worst_edges[1]}.")
+    iq_macslew, iq_equal = macslew["corners"][reference]["iq_ua"], equal["corners"][reference]["iq_ua"]
+    at_equal = abs(iq_equal / iq_macslew - 1) <= EQUAL_TOLERANCE
+    for design in (equal, lean):
+        missed = misses(design["corners"], corners, limits)
+        if missed:
+            detail = joined(f"{name} at {joined(short)}" for name, short in missed)
+            sentences.append(f"The {design['name']} design misses {detail}.")
+        else:
+            sentences.append(f"The {design['name']} design meets every locked row at the five corners.")
 
-    per_current = all(
-        equal["corners"][corner][key] / equal["corners"][corner]["iq_ua"]
-        > macslew["corners"][corner][key] / macslew["corners"][corner]["iq_ua"]
-        for corner in corners for key in ("slew_rise_vus", "slew_fall_vus"))
-    least_iq, least_corner = min((macslew["corners"][corner]["iq_ua"], corner) for corner in corners)
-    if per_current:
-        sentences.append(f"Its slew rate per microampere of supply current is also higher on both edges at every "
-                         f"corner, so the lead does not come from the corners where Macslew draws less than at tt "
-                         f"({least_iq:.0f} uA at {least_corner}).")
-    else:
-        sentences.append(f"Per microampere of supply current it is not ahead on both edges at every corner, and "
-                         f"Macslew draws as little as {least_iq:.0f} uA ({least_corner}).")
-
-    if len(faster) == 2:
-        sentences.append("The review's finding holds. Into 10 pF Macslew's slew rate is set by its tail currents "
-                         "over its Miller capacitors, not by its output stage, so its class-AB output does not raise "
-                         "the slew rate above that of a class-A amplifier at the same current.")
-    else:
-        sentences.append("The review's finding does not hold on every edge, and Macslew's class-AB output keeps a "
-                         "lead where the class-A amplifier is slower.")
-    sentences.append("The class-A figures are schematic figures, without the layout parasitics that Macslew's carry.")
-
-    lean_iq = lean["corners"]["tt"]["iq_ua"]
-    sentences.append(f"The least class-A current that meets the slew, bandwidth and phase-margin rows at the five "
-                     f"corners is {lean_iq:.0f} uA at tt, {100 * lean_iq / iq_macslew:.0f} % of Macslew's.")
-
-    lows, highs = [], []
-    for _, cell in DESIGNS[1:]:
-        for corner in corners:
-            low, high, _ = pair_range(ranges[(cell, corner)], grid, supplies[corner])
-            lows.append((low, corner))
-            highs.append((supplies[corner] - high, corner))
-    low = max(value for value, _ in lows)
-    low_corners = list(dict.fromkeys(corner for value, corner in lows if value == low))
-    margin = max(value for value, _ in highs)
-    high_corners = list(dict.fromkeys(corner for value, corner in highs if math.isclose(value, margin, abs_tol=1e-6)))
-    gains = [design["corners"][corner]["gain_db_min"] for design in designs[1:] for corner in corners]
-    gain_macslew = min(macslew["corners"][corner]["gain_db_min"] for corner in corners)
+    slower = {}
+    for design in designs:
+        edges = [worst(design["corners"], key, corners) for key in ("slew_rise_vus", "slew_fall_vus")]
+        slower[design["cell"]] = min(edges, key=lambda edge: -math.inf if edge[0] is None else edge[0])
     sentences.append(
-        f"What Macslew keeps is its input range and its gain. In either class-A design the input pair works at "
-        f"most from {low:.2f} V ({where(low_corners, corners)}) to VDD-{margin:.2f} V ({where(high_corners, corners)}), "
-        f"and its least gain where it works is {min(gains):.1f} dB to {max(gains):.1f} dB across the corners, "
-        f"against Macslew's least of {gain_macslew:.1f} dB over the whole grid.")
+        f"At its worst corner the slower edge is {text(slower['macslew'][0])} V/us ({slower['macslew'][1]}) for "
+        f"Macslew at {iq_macslew:.0f} uA, {text(slower['classa_equal'][0])} V/us ({slower['classa_equal'][1]}) for "
+        f"the equal-current design at {iq_equal:.0f} uA and {text(slower['classa_lean'][0])} V/us "
+        f"({slower['classa_lean'][1]}) for the least-current design at {lean['corners'][reference]['iq_ua']:.0f} uA. "
+        "The class-A output lifts the load and the Miller capacitor from its source alone on the rising edge, "
+        "so that edge is the slower one and grows with the source current.")
+    sentences.append(
+        f"The figure of merit at {reference} is {macslew['fom']:.0f} (V/us) pF/mA for Macslew, {equal['fom']:.0f} "
+        f"for the equal-current design and {lean['fom']:.0f} for the least-current design.")
+
+    if not at_equal:
+        sentences.append(
+            f"This Macslew draws {iq_macslew:.0f} uA at {reference}, so the equal-current design, sized for "
+            f"about 300 uA, is {100 * iq_equal / iq_macslew:.0f} % of it and the two are not at equal current. "
+            f"The class-A figure of merit is not a constant either, because about {overhead_ua:.0f} uA of bias "
+            "block and input stage is spent before the output source carries any current, so it rises with the "
+            "current. The claim can be judged only once Macslew and the equal-current design draw the same "
+            "current, and this run does not judge it.")
+    elif macslew["fom"] > equal["fom"]:
+        sentences.append("At equal current Macslew slews faster than the class-A amplifier, so the comparison "
+                         "supports the claim that the class-AB output removes the class-A slew limit without "
+                         "raising the quiescent current.")
+    else:
+        sentences.append("At equal current the class-A amplifier slews at least as fast as Macslew, so the "
+                         "comparison does not support the claim that the class-AB output removes the class-A "
+                         "slew limit without raising the quiescent current.")
+    if chosen is None:
+        sentences.append("No sizing of the search met every row, so the least-current design is not a proven least.")
     return " ".join(sentences)
 
 
-def render(designs, corners, ranges, grid, date):
+def fixed_overhead(designs, unit_width):
+    # supply current at no output source, from the two class-A cells' units and currents
+    points = []
+    for design in designs[1:]:
+        units = cell_sizes(read_cell(design["cell"]), unit_width)["units"]
+        points.append((units, design["corners"][REFERENCE_CORNER]["iq_ua"]))
+    (units_a, iq_a), (units_b, iq_b) = points
+    if math.isclose(units_a, units_b):
+        raise ClassAError("the two class-A cells have the same output source, so the fixed current is unknown")
+    per_unit = (iq_b - iq_a) / (units_b - units_a)
+    return iq_a - units_a * per_unit
+
+
+def render(designs, corners, grid, limits, tried, chosen, sources, date):
     supplies = corner_supplies()
-    macslew, equal, lean = designs
+    unit_width, unit_length = unit_source()
+    macslew = designs[0]
     lines = [
         "Class-A comparison",
         "==================",
@@ -401,140 +604,196 @@ def render(designs, corners, ranges, grid, date):
         f"This file is generated by ``{PROGRAM}`` from the runs it made under build/classa on {date}.",
         "Edit the script or the cells, not this file.",
         "",
-        "The class-A amplifiers are the two-stage Miller op-amp of *CMOS Operational Amplifiers: Simulation",
-        "and Measurement* (Analog Design Resource Kit Tutorial 3, opening section, Figure 1 and the",
-        "slew-rate equation), drawn with the flavours swapped. An LVT NMOS pair with an LVT PMOS mirror",
-        "load and an NMOS tail drives a PMOS common-source output with an NMOS current-source load. The",
-        "Miller capacitor is a cap_mim_m3_1 in series with a res_high_po nulling resistor. The tail and the",
-        "load copy the 10 uA that the benches sink from IBIAS, as in the tutorial's bias mirror. An NMOS",
-        "pair is used because the 0.9 V bandwidth row and the upper part of the 0.4 V to 1.4 V step lie",
-        "above the range of an LVT PMOS pair at 1.62 V. EN is not connected, so power-down is not compared.",
-        "Each cell has the seven ports of Macslew's top cell and runs in Macslew's own bench decks.",
+        "Design",
+        "------",
+        "",
+        "Each class-A amplifier instantiates Macslew's own bias block and input stage, unchanged, and",
+        "replaces the class-AB output, its power-down block and its two Miller paths with a class-A output.",
+        "The summing branches of the folded cascode are shorted (PA to NA, PG to NG), so the bottom mirror's",
+        "diode is fed by the left branch alone and the right branch drives one high-impedance node. An LVT",
+        "NMOS common-source output hangs on that node (NG), on a PMOS current source that copies the bias",
+        f"block's {unit_width:g}/{unit_length:g} PMOS unit (10 uA). One cap_mim_m3_1 from OUT to NG with a",
+        "res_high_po nulling resistor compensates the loop. IBIAS feeds the bias block's input directly, and",
+        "EN is not connected, so power-down is not compared. Each cell has the seven ports of Macslew's top",
+        "cell and runs in Macslew's own testbenches.",
         "",
     ]
     rows = []
     for name, cell in DESIGNS[1:]:
-        sizes = cell_sizes(cell)
-        rows.append([name, cell, f"{sizes['tail_ua']:g} uA", f"{sizes['load_ua']:g} uA",
+        sizes = cell_sizes(read_cell(cell), unit_width)
+        rows.append([name, cell, f"{sizes['units']:g} units", f"{sizes['nmos'][0]:g}/{sizes['nmos'][1]:g}",
                      f"{sizes['cc'][0]:g} um x {sizes['cc'][1]:g} um", f"{sizes['rz'][0]:g} um x {sizes['rz'][1]:g} um"])
-    lines += list_table(["Design", "Cell", "Tail", "Output load", "Cc (MIM, W x L)", "Rz (res_high_po, W x L)"], rows)
+    lines += list_table(["Design", "Cell", "Output source", "Output NMOS (W/L, um)", "Cc (MIM, W x L)",
+                         "Rz (res_high_po, W x L)"], rows)
     lines += [
-        "The equal-current design spends Macslew's quiescent current. Most of it goes to the output load,",
-        "because only that sink pulls the 10 pF down on a falling edge, while the rising edge needs only the",
-        "tail current over Cc. The least-current design has the least output load, in steps of half the",
-        "10 uA unit, that still meets the falling-edge row at fs_hot, with the tail and Cc as small as the",
-        "bandwidth and phase-margin rows allow.",
+        "The equal-current design is sized for the quiescent current of Macslew's second version (about",
+        "300 uA at tt), and the script reads Macslew's own figure from its supply run. The",
+        "least-current design is the cheapest sizing of the search below that meets every locked row. On",
+        "the rising edge the class-A output charges the load and the Miller capacitor from its source",
+        "alone, so the source current sets the slower edge.",
         "",
         "Figures",
         "-------",
         "",
-        "Every figure is from ``signoff sim`` of Macslew's slew, ac and supply decks at the five locked",
-        "corners. The class-A decks are copies in which only the included cells, the cell on the XDUT line",
-        "and the probes of Macslew's inner nets differ. The class-A figures are schematic figures. Macslew's",
-        "are from its extracted blocks with wire capacitance, so they carry parasitics that the class-A",
-        "figures do not. The supply current is the enabled current of the supply bench. The bandwidth is",
-        "at a 0.9 V common mode. Macslew's phase margin and gain are the least over the whole common-mode",
-        "grid, as its rows are. Its bandwidth falls by design where one of its two pairs turns off, so it",
-        "is not judged by the rule for a single pair. The class-A figures are the least over the common",
-        "modes where the input pair works, taken as those where both the DC gain and the unity-gain",
-        "bandwidth are at least half their figures at 0.9 V.",
+        "Every figure is from ``signoff sim`` of Macslew's slew, ac and supply testbenches at the five",
+        "locked corners. The class-A testbenches are copies in which only the included cells, the cell on",
+        "the XDUT line and the probes of Macslew's inner nets differ. The supply current is the enabled",
+        "current of the supply testbench. The bandwidth is taken at a 0.9 V common mode, and the phase",
+        "margin and DC gain are the least over the whole common-mode grid of the phase-margin row. The",
+        f"figure of merit is the slower edge times {LOAD_PF:g} pF over the quiescent current, at {REFERENCE_CORNER}.",
+        "",
+    ]
+    drawn = sources["drawn"] == "extracted"
+    lines += [
+        "Every figure in this file is a schematic figure, Macslew's included. "
+        + ("Macslew's sign-off configuration gives a layout for each of its blocks, but the comparison "
+           "simulates every design from its schematic so that neither side carries extracted parasitics. "
+           "Macslew's top cell keeps its estimated wire loads between blocks, which the class-A cells do not have." if drawn else
+           f"Macslew's sign-off configuration gives no layout for {joined(sources['undrawn'])}, so its "
+           "figures could not be extracted in any case."),
+        "",
+    ]
+    labels = {
+        "iq_ua": "Supply current (uA)",
+        "slew_rise_vus": "Rising edge (V/us)",
+        "slew_fall_vus": "Falling edge (V/us)",
+        "ugb_mhz": "UGB at 0.9 V (MHz)",
+        "pm_deg_min": "Least phase margin (deg)",
+        "gain_db_min": "Least DC gain (dB)",
+    }
+    header = ["Figure"]
+    for design in designs:
+        header += [f"{design['name']}, {REFERENCE_CORNER}", f"{design['name']}, worst"]
+    rows = []
+    for key in FIGURES:
+        row = [labels[key]]
+        for design in designs:
+            table = design["corners"]
+            row.append(text(table[REFERENCE_CORNER][key]))
+            if key == "iq_ua":
+                value, corner = max((table[corner][key], corner) for corner in corners)
+            else:
+                value, corner = worst(table, key, corners)
+            row.append(f"{text(value)} ({corner})")
+        rows.append(row)
+    row = ["Figure of merit ((V/us) pF/mA)"]
+    for design in designs:
+        row += [f"{design['fom']:.0f}", ""]
+    rows.append(row)
+    lines += list_table(header, rows)
+    lines += [
+        "The worst column gives the least value over the corners, and the corner that gave it, except for",
+        "the supply current, where it gives the most. The locked limits are at least "
+        f"{limits['slew_rise_vus']:g} V/us on each edge, {limits['ugb_mhz']:g} MHz, {limits['pm_deg_min']:g} deg and "
+        f"{limits['gain_db_min']:g} dB.",
+        "",
+        "By corner",
+        "~~~~~~~~~",
         "",
     ]
     rows = []
     for corner in corners:
         for design in designs:
             figures = design["corners"][corner]
-            rows.append([corner, design["name"]] + [text(figures[key]) for key in FIGURES])
-    lines += list_table(
-        ["Corner", "Design", "Supply (uA)", "Rising (V/us)", "Falling (V/us)", "UGB (MHz)", "Phase margin (deg)", "Gain (dB)"],
-        rows)
-
-    lines += [
-        "Common-mode range",
-        "-----------------",
-        "",
-        "Macslew's complementary pairs cover the whole grid. The class-A NMOS pair loses its tail current",
-        "at low common mode and its gain near VDD, and the table gives the range where it works.",
-        "",
-    ]
-    rows = []
-    for corner in corners:
-        row = [corner]
-        for _, cell in DESIGNS:
-            low, high, everywhere = pair_range(ranges[(cell, corner)], grid, supplies[corner])
-            row.append("whole grid" if everywhere else f"{low:.2f} V to {high:.2f} V")
-        rows.append(row)
-    lines += list_table(["Corner"] + [name for name, _ in DESIGNS], rows)
-
-    lines += [
-        "The gain and phase margin over the grid follow, one table for each corner. A figure at a common",
-        "mode where the input pair does not work is marked (outside range), and n/a marks a loop whose gain",
-        "never reaches 0 dB.",
-        "",
-    ]
-    for corner in corners:
-        vdd = supplies[corner]
-        lines += [f"{corner} ({vdd:.2f} V)", "~" * len(f"{corner} ({vdd:.2f} V)"), ""]
-        rows = []
-        for label in grid:
-            row = [f"{label} ({vicm_volts(label, vdd):.2f} V)" if label.startswith("vdd") else f"{label} V"]
-            for design in designs:
-                figures = design["corners"][corner]
-                outside = "" if label in ranges[(design["cell"], corner)] else " (outside range)"
-                row.append(text(figures["gain_db_by_vicm"][label]) + outside)
-                row.append(text(figures["pm_deg_by_vicm"][label]) + outside)
-            rows.append(row)
-        header = ["Common mode"]
-        for name, _ in DESIGNS:
-            header += [f"{name}, gain (dB)", f"{name}, phase margin (deg)"]
-        lines += list_table(header, rows)
+            rows.append([f"{corner} ({supplies[corner]:.2f} V)", design["name"]]
+                        + [text(figures[key]) for key in FIGURES]
+                        + [f"{figures['pm_vicm']}, {figures['gain_vicm']}"])
+    lines += list_table(["Corner", "Design", "Supply (uA)", "Rising (V/us)", "Falling (V/us)", "UGB (MHz)",
+                         "Phase margin (deg)", "Gain (dB)", "Least at (phase, gain)"], rows)
 
     notes = [note for design in designs for note in (f"{design['name']}, {item}" for item in design["notes"])]
     if notes:
-        lines += ["Figures that a bench could not give:", ""] + [f"- {note}" for note in notes] + [""]
+        lines += ["Figures that a testbench could not give:", ""] + [f"- {note}" for note in notes] + [""]
 
-    lines += ["Findings", "--------", "", findings(designs, corners, ranges, supplies, grid), ""]
+    lines += [
+        "Least-current search",
+        "--------------------",
+        "",
+        "The search runs the same testbenches at the five corners on sizings in order of output source",
+        "current, and stops after the first current at which a sizing meets every row. The output NMOS",
+        "keeps the current density of the least-current cell, and the nulling resistor is res_high_po,",
+        "1.41 um wide.",
+        "",
+    ]
+    rows = []
+    for entry in tried:
+        missed = "none" if entry["passes"] else "; ".join(f"{name} at {', '.join(short)}" for name, short in entry["missed"])
+        rise, fall = entry["worst"]["slew_rise_vus"], entry["worst"]["slew_fall_vus"]
+        phase = entry["worst"]["pm_deg_min"]
+        rows.append([entry["cell"], f"{entry['units']}", f"{entry['side_um']:g}", f"{entry['rz_length_um']:g}",
+                     text(entry["iq_ua"]), f"{text(rise[0])} ({rise[1]})", f"{text(fall[0])} ({fall[1]})",
+                     f"{text(phase[0])} ({phase[1]})", missed])
+    lines += list_table(["Sizing", "Source units", "Cc side (um)", "Rz length (um)", f"Supply at {REFERENCE_CORNER} (uA)",
+                         "Worst rising (V/us)", "Worst falling (V/us)", "Least phase margin (deg)", "Rows missed"], rows)
+    lean_sizes = cell_sizes(read_cell("classa_lean"), unit_width)
+    if chosen is None:
+        lines += ["No sizing of the search meets every row.", ""]
+    else:
+        same = (math.isclose(lean_sizes["units"], chosen["units"]) and lean_sizes["cc"] == (chosen["side_um"],) * 2
+                and math.isclose(lean_sizes["rz"][1], chosen["rz_length_um"]))
+        lines += [f"The search picks {chosen['cell']} at {chosen['iq_ua']:.1f} uA. "
+                  + ("The least-current cell has its sizes." if same else
+                     "The least-current cell does not have its sizes, and must be brought to them."), ""]
+
+    overhead = fixed_overhead(designs, unit_width)
+    lines += ["Findings", "--------", "", findings(designs, corners, limits, chosen, overhead), ""]
     return "\n".join(lines)
 
 
 # command
 
+def clear(targets):
+    for stale in targets:
+        target = ROOT / stale
+        if target.is_dir():
+            shutil.rmtree(target)
+        elif target.exists():
+            target.unlink()
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=PROGRAM)
     parser.add_argument("--no-sim", action="store_true", help="read the runs already under build/classa")
     args = parser.parse_args(argv)
+    start = time.monotonic()
 
     try:
         corners = locked_corners()
         grid = vicm_grid()
+        limits = row_limits()
+        source, undrawn = macslew_source()
         if REFERENCE_VICM not in grid:
             raise ClassAError(f"the common-mode grid has no {REFERENCE_VICM} V point")
+        if REFERENCE_CORNER not in corners:
+            raise ClassAError(f"the locked corners have no {REFERENCE_CORNER}")
 
         if not args.no_sim:
-            for stale in [RUNS / "decks", RESULTS] + [RUNS / f"{cell}_{corner}" for _, cell in DESIGNS for corner in corners]:
-                target = ROOT / stale
-                if target.is_dir():
-                    shutil.rmtree(target)
-                elif target.exists():
-                    target.unlink()
-            write_decks(ROOT / RUNS / "decks")
-            for _, cell in DESIGNS[1:]:
+            clear([RUNS / "decks", SEARCH, RESULTS]
+                  + [RUNS / f"{cell}_{corner}" for _, cell in DESIGNS for corner in corners]
+                  + [RUNS / f"{cell}_{corner}.log" for _, cell in DESIGNS for corner in corners])
+            (ROOT / RUNS).mkdir(parents=True, exist_ok=True)
+            write_decks(ROOT / RUNS / "decks", [cell for _, cell in DESIGNS[1:]])
+            for _, cell in DESIGNS:
                 for corner in corners:
                     simulate(cell, corner)
-            subprocess.run(["make", "gds"], cwd=ROOT, check=True)
-            for corner in corners:
-                simulate("macslew", corner)
-
-        designs, ranges = collect(corners, grid)
-    except (ClassAError, subprocess.CalledProcessError, OSError) as error:
+        tried, chosen = search(corners, grid, limits, simulate_runs=not args.no_sim)
+        designs = collect(corners, grid)
+    except (ClassAError, OSError) as error:
         print(f"classa: {error}", file=sys.stderr)
         return 1
 
     today = datetime.date.today().isoformat()
-    runs_line = f"{PROGRAM}, {today}"
-    (ROOT / RESULTS).write_text(json.dumps({"runs": runs_line, "designs": designs}, indent=1) + "\n")
-    (ROOT / DOC).write_text(render(designs, corners, ranges, grid, today))
-    print(f"classa: wrote {RESULTS} and {DOC}")
+    sources = {"drawn": source, "undrawn": undrawn}
+    results = {
+        "runs": f"{PROGRAM}, {today}",
+        "source": "schematic",
+        "designs": designs,
+        "search": tried,
+        "chosen": None if chosen is None else chosen["cell"],
+    }
+    (ROOT / RESULTS).write_text(json.dumps(results, indent=1) + "\n")
+    (ROOT / DOC).write_text(render(designs, corners, grid, limits, tried, chosen, sources, today))
+    print(f"classa: wrote {RESULTS} and {DOC} in {time.monotonic() - start:.0f} s")
     return 0
 
 

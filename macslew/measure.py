@@ -8,6 +8,9 @@ import numpy as np
 SETTLE_SPAN = 0.02
 DEPARTURE = 1e-3
 MIN_FOLLOW = 0.5
+RING_AFTER = 100e-9
+MERIT_FROM = 1.5e-6
+MERIT_LOAD_PF = 10.0
 
 
 class MeasureError(Exception):
@@ -195,6 +198,26 @@ def slew_rates(t, vin, vout):
     return per_edge, _worst(per_edge, "rise", min), _worst(per_edge, "fall", min)
 
 
+def overshoots(t, vin, vout, ring_after=RING_AFTER):
+    # overshoot is the farthest excursion past the final value in the step's
+    # own direction; ringing is the same excursion later than ring_after
+    # from the input edge, so a plain exponential approach reads zero
+    t, (vin, vout) = _check(t, vin, vout)
+    per_edge = []
+    for step in _steps(t, vin):
+        _, final = _output_step(t, vout, step)
+        start, stop = step["window"]
+        sign = 1.0 if step["direction"] == "rise" else -1.0
+        inside = (t >= start) & (t <= stop)
+        late = inside & (t >= start + ring_after)
+        if not np.any(late):
+            raise MeasureError(f"{step['direction']} edge at {step['time']:.4g} s: window shorter than {ring_after:.3g} s")
+        beyond = sign * (vout - final)
+        per_edge.append((step["direction"], step["time"], max(float(np.max(beyond[inside])), 0.0),
+                         max(float(np.max(beyond[late])), 0.0)))
+    return per_edge, max(edge[2] for edge in per_edge), max(edge[3] for edge in per_edge)
+
+
 def _last_violation(t, v, final, tol, start, stop):
     inside = np.flatnonzero((t >= start) & (t <= stop))
     outside = inside[np.abs(v[inside] - final) > tol]
@@ -255,6 +278,48 @@ def wake_time(t, ven, vout, tol=10e-3):
     return worst
 
 
+def wake_overshoot(t, ven, vout, tol=10e-3):
+    # excursion past the final value on the far side from where the output
+    # stood when EN first rose, over the whole record after that
+    t, (ven, vout) = _check(t, ven, vout)
+    start = enable_time(t, ven)
+    stop = float(t[-1])
+    average_from = stop - SETTLE_SPAN * (stop - float(t[0]))
+    if start >= average_from:
+        raise MeasureError("EN rises too late in the record")
+    final = _mean(t, vout, average_from, stop)
+    begin = float(np.interp(start, t, vout))
+    if abs(final - begin) < tol:
+        raise MeasureError(f"output stands within {tol:.3g} V of its final value when EN rises, nothing to measure")
+    after = t >= start
+    sign = 1.0 if final > begin else -1.0
+    return max(float(np.max(sign * (vout[after] - final))), 0.0)
+
+
+def merit(rise_vus, fall_vus, iq_ua, load_pf=MERIT_LOAD_PF):
+    # slower edge times the load over the quiescent current, (V/us) pF / mA
+    if not iq_ua > 0:
+        raise MeasureError(f"quiescent current {iq_ua} uA is not positive")
+    return min(rise_vus, fall_vus) * load_pf / (iq_ua * 1e-3)
+
+
+def _printed(path, name):
+    # a figure that the deck echoed into its log beside the waveform file
+    log = os.path.join(os.path.dirname(path) or ".", "run.log")
+    try:
+        with open(log) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"{log}: cannot read ({error.strerror})") from None
+    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.M)
+    if not found:
+        raise MeasureError(f"{log}: no line '{name} = ...'")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise MeasureError(f"{log}: '{name} = {found[-1]}' is not a number") from None
+
+
 def _column(wave, name, path):
     if name not in wave:
         raise MeasureError(f"{path}: no column {name} (has {' '.join(wave)})")
@@ -275,6 +340,22 @@ def _report(path, kind):
         per_edge, rise, fall = slew_rates(t, _column(wave, "v(inp)", path), _column(wave, "v(out)", path))
         figures += [("rise_vus", rise), ("fall_vus", fall)]
         figures += [(f"edge{number}_{direction}_vus", value) for number, (direction, _, value) in enumerate(per_edge, 1)]
+        _, overshoot, ringing = overshoots(t, _column(wave, "v(inp)", path), _column(wave, "v(out)", path))
+        figures += [("overshoot_mv", overshoot * 1e3), ("ring_mv", ringing * 1e3)]
+
+    elif kind == "merit":
+        iq_ua = _printed(path, "iq_ua")
+        keep = t >= MERIT_FROM
+        if np.count_nonzero(keep) < 3:
+            raise MeasureError(f"{path}: record ends before {MERIT_FROM:.3g} s")
+        _, rise, fall = slew_rates(t[keep], _column(wave, "v(inp)", path)[keep], _column(wave, "v(out)", path)[keep])
+        figures += [("rise_vus", rise), ("fall_vus", fall), ("fom", merit(rise, fall, iq_ua))]
+
+    elif kind == "steps":
+        per_edge, overshoot, ringing = overshoots(t, _column(wave, "v(inp)", path), _column(wave, "v(out)", path))
+        figures += [("overshoot_mv", overshoot * 1e3), ("ring_mv", ringing * 1e3), ("edges", len(per_edge))]
+        figures += [(f"edge{number}_{direction}_overshoot_mv", value * 1e3)
+                    for number, (direction, _, value, _) in enumerate(per_edge, 1)]
 
     elif kind == "follow":
         start = enable_time(t, _column(wave, "v(en)", path))
@@ -295,12 +376,23 @@ def _report(path, kind):
         figures.append(("wake_us", max(value for _, value in each)))
         figures += each
 
+    elif kind == "reenable":
+        ven = _column(wave, "v(en)", path)
+        outputs = [name for name in wave if name.startswith("v(out")]
+        if not outputs:
+            raise MeasureError(f"{path}: no v(out...) column")
+        each = [(f"overshoot_{_net(name)}_mv", wake_overshoot(t, ven, wave[name]) * 1e3) for name in outputs]
+        figures.append(("overshoot_mv", max(value for _, value in each)))
+        figures += each
+        settle = [wake_time(t, ven, wave[name]) for name in outputs]
+        figures.append(("wake_us", max(settle) * 1e6))
+
     return figures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m macslew.measure")
-    parser.add_argument("kind", choices=("slew", "follow", "wake"))
+    parser.add_argument("kind", choices=("slew", "steps", "merit", "follow", "wake", "reenable"))
     parser.add_argument("file", nargs="?")
     args = parser.parse_args(argv)
 

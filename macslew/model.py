@@ -1,13 +1,25 @@
 """Behavioural model of Macslew as a unity-gain buffer.
 
 The first stage is an integrator with a leak, whose rate is clipped at the
-slew rate of the pairs that conduct; the output stage is one more pole:
+slew rate of the pairs that conduct, with the slew boost's rate added on top;
+the output stage is one more pole:
 
-    e       = vin - vout - vos
-    dy/dt   = clip(wu*e - (wu/a0)*y, -sr_fall, +sr_rise)
-    dvout/dt = p2*(y - vout)
+    e        = vin - vout - vos
+    dy/dt    = clip(wu*e - (wu/a0)*y, -sr_fall, +sr_rise) + b(t)
+    b(t)     = max(ib(e(t - t_rise)), 0)/cc + min(ib(e(t - t_fall)), 0)/cc
+    u        = y + (dy/dt)/wz
+    dvout/dt = p2*(u - vout)
 
-wu, a0 and p2 follow the input common mode (which pairs conduct), and so do
+ib(e) is the boost current into each output gate, zero inside the dead zone
+and rising softly beyond it, and cc the Miller capacitance of one gate path,
+so a large step slews at (itail + ib)/cc. Each direction of the boost answers
+the error late, by its own turn-off delay, which carries it past the point
+where the error falls back into the dead zone and is what makes the output
+overshoot.
+
+wz is the nulling zero of the Miller paths, whose doublet with the closed
+loop's pole near it gives the slow tail of the settling. wu, a0, p2 and wz
+follow the input common mode (which pairs conduct), and so do
 the slew rates. The NMOS pair's tail follows the higher input, so it conducts
 while max(vin, vout) > vn_on; the PMOS pair's tail follows the lower input, so
 it conducts while min(vin, vout) < vp_off. After EN rises nothing moves until
@@ -70,6 +82,10 @@ class Model:
         self.a0 = 10 ** (np.interp(self.vicm, vicm, a0_db) / 20)
         vicm, p2 = _grid(params, "p2_mhz")
         self.p2 = 2 * math.pi * 1e6 * np.interp(self.vicm, vicm, p2)
+        vicm, zero = _grid(params, "zero_mhz")
+        self.zero = 2 * math.pi * 1e6 * np.interp(self.vicm, vicm, zero)
+        if np.any(self.zero <= 0):
+            raise ModelError("zero_mhz must be positive")
         self.vn_on = _number(params, "vn_on")
         self.vp_off = _number(params, "vp_off")
         self.slew = {edge: {group: _number(params, "slew_vus", edge, group) * 1e6 for group in SETS} for edge in EDGES}
@@ -81,6 +97,12 @@ class Model:
         self.ipd = _number(params, "ipd_ua") * 1e-6
         self.noise = _number(params, "noise_nv") * 1e-9
         self.cl = _number(params, "cl_pf") * 1e-12
+        errors, boost = _grid(params, "boost_ua")
+        self.boost_error = errors
+        self.boost_rate = boost * 1e-6 / (_number(params, "cc_pf") * 1e-12)
+        self.t_off = {edge: _number(params, "t_off_ns", edge) * 1e-9 for edge in EDGES}
+        if min(self.t_off.values()) < 0:
+            raise ModelError("t_off_ns must not be negative")
         if min(self.slew["rise"].values()) <= 0 or min(self.slew["fall"].values()) <= 0:
             raise ModelError("every slew rate must be positive")
 
@@ -90,6 +112,13 @@ class Model:
         if n_on and p_on:
             return "both"
         return "n" if n_on else "p"
+
+    def boost(self, error):
+        return float(np.interp(error, self.boost_error, self.boost_rate))
+
+    def _boost_table(self):
+        errors = np.arange(self.boost_error[0], self.boost_error[-1] + TABLE_STEP, TABLE_STEP)
+        return float(errors[0]), len(errors) - 1, np.interp(errors, self.boost_error, self.boost_rate).tolist()
 
     def small_signal(self, vicm):
         return (float(np.interp(vicm, self.vicm, self.wu)),
@@ -103,6 +132,7 @@ class Model:
                 np.interp(levels, self.vicm, self.wu).tolist(),
                 np.interp(levels, self.vicm, self.a0).tolist(),
                 np.interp(levels, self.vicm, self.p2).tolist(),
+                np.interp(levels, self.vicm, self.zero).tolist(),
                 np.interp(levels, self.vicm, self.iq).tolist())
 
     def run(self, t, vin, en=None, vout0=None, dt=0.05e-9):
@@ -120,34 +150,47 @@ class Model:
         drive = np.interp(grid, t, vin)
         awake = np.interp(grid, t, en) > 0.5
 
-        first, last, wu_table, a0_table, p2_table, iq_table = self._tables()
+        first, last, wu_table, a0_table, p2_table, zero_table, iq_table = self._tables()
         bias_time = max(self.t_bias, dt)
         waking = self.ipd + self.q_wake / bias_time
         out = np.empty_like(grid)
         supply = np.empty_like(grid)
         vout = float(drive[0] if vout0 is None else vout0)
         y = vout
+        late_rise = int(round(self.t_off["rise"] / dt))
+        late_fall = int(round(self.t_off["fall"] / dt))
+        depth = max(late_rise, late_fall) + 1
+        history = [0.0] * depth
+        boost_first, boost_last, boost_table = self._boost_table()
         woken_at = grid[0] - 1.0 if awake[0] else None
         for k, now in enumerate(grid):
             if not awake[k]:
                 woken_at = None
                 y = vout
+                history = [0.0] * depth
                 out[k], supply[k] = vout, self.ipd
                 continue
             if woken_at is None:
                 woken_at = now
             if now - woken_at < bias_time:
                 y = vout
+                history = [0.0] * depth
                 out[k], supply[k] = vout, waking
                 continue
 
             index = min(max(int(round(((drive[k] + vout) / 2 - first) / TABLE_STEP)), 0), last)
-            wu, a0, p2 = wu_table[index], a0_table[index], p2_table[index]
+            wu, a0, p2, zero = wu_table[index], a0_table[index], p2_table[index], zero_table[index]
             group = self.conducting(drive[k], vout)
-            rate = wu * (drive[k] - vout - self.vos) - wu / a0 * y
+            error = drive[k] - vout - self.vos
+            rate = wu * error - wu / a0 * y
             rate = min(max(rate, -self.slew["fall"][group]), self.slew["rise"][group])
-            y += rate * dt
-            step = (y - vout) * (1 - math.exp(-p2 * dt))
+            history.append(error)
+            history.pop(0)
+            rising = boost_table[min(max(int(round((history[-1 - late_rise] - boost_first) / TABLE_STEP)), 0), boost_last)]
+            falling = boost_table[min(max(int(round((history[-1 - late_fall] - boost_first) / TABLE_STEP)), 0), boost_last)]
+            total = rate + max(rising, 0.0) + min(falling, 0.0)
+            y += total * dt
+            step = (y + total / zero - vout) * (1 - math.exp(-p2 * dt))
             vout += step
             out[k] = vout
             supply[k] = iq_table[index] + self.cl * max(step / dt, 0.0)

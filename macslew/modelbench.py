@@ -32,6 +32,10 @@ STEP_SPAN = (0.15, 0.85)
 MIN_ZONE_SAMPLES = 10
 PM_CEILING = 89.0
 WAKE_LEVEL = 0.9
+RAMP = {"rise": (1.4, 0.4, 1.6), "fall": (0.4, 1.4, 0.2)}
+RAMP_START = 50e-9
+RAMP_LENGTH = 24e-9
+T_OFF_CEILING = 100e-9
 
 
 class BenchError(Exception):
@@ -114,19 +118,35 @@ def follow_deck(env, workdir):
 
 
 # fit
-def fit_ac(records):
-    params = {"a0_db": {}, "ugb_mhz": {}, "p2_mhz": {}, "pm_deg": {}}
+def loop_phase(frequency, zero, pole):
+    # integrator, nulling zero and output pole, in degrees
+    return -90 + math.degrees(math.atan(frequency / zero) - math.atan(frequency / pole))
+
+
+def fit_pole(crossover, phase, zero):
+    # the output pole that, with the nulling zero, gives the loop's phase at
+    # the crossover; a phase the zero alone exceeds leaves no pole in band
+    lag = math.atan(crossover / zero) - math.radians(phase + 90)
+    if lag <= math.radians(90 - PM_CEILING):
+        return crossover / math.tan(math.radians(90 - PM_CEILING))
+    if lag >= math.pi / 2:
+        raise BenchError(f"{phase:.4g} deg at {crossover:.4g} MHz leaves no output pole with a {zero:.4g} MHz zero")
+    return crossover / math.tan(lag)
+
+
+def fit_ac(records, zero):
+    params = {"a0_db": {}, "ugb_mhz": {}, "p2_mhz": {}, "zero_mhz": {}, "pm_deg": {}}
     for level, gain_db, ugb_hz, phase in records:
         pm = 180 + phase
         if not (ugb_hz > 0 and 0 < pm < 180):
             raise BenchError(f"ac at {level} V: unity-gain frequency {ugb_hz:g} Hz, phase margin {pm:g} deg")
         crossover = ugb_hz / 1e6
-        ratio = math.tan(math.radians(90 - min(pm, PM_CEILING)))
-        p2 = crossover / ratio
+        p2 = fit_pole(crossover, phase, zero)
         key = f"{level:.2f}"
         params["a0_db"][key] = gain_db
         params["p2_mhz"][key] = p2
-        params["ugb_mhz"][key] = crossover * math.sqrt(1 + (crossover / p2) ** 2)
+        params["zero_mhz"][key] = zero
+        params["ugb_mhz"][key] = crossover * math.sqrt((1 + (crossover / p2) ** 2) / (1 + (crossover / zero) ** 2))
         params["pm_deg"][key] = pm
     return params
 
@@ -227,6 +247,76 @@ def fit_wake_charge(t, ven, supply, outputs, iq, cl):
     return (drawn - quiescent - loads) / len(outputs)
 
 
+def fit_boost(records):
+    # boost into each gate against the error, positive where it pulls the
+    # gates down for a rising output; the mean of the two gates
+    table = {}
+    for error, into_pg, into_ng in records:
+        # each side's sweep reaches zero error once; the first reading stands
+        table.setdefault(f"{error:.3f}", (into_pg + into_ng) / 2)
+    errors = sorted(table, key=float)
+    if len(errors) < 3:
+        raise BenchError(f"boost: {len(errors)} points of the error sweep")
+    if not (table[errors[-1]] > 0 > table[errors[0]]):
+        raise BenchError(f"boost: {table[errors[0]]:.4g} uA at {errors[0]} V and {table[errors[-1]]:.4g} uA at "
+                         f"{errors[-1]} V, not a sink for a rising output and a source for a falling one")
+    return table
+
+
+def ramp_error(t, edge):
+    held, start, stop = RAMP[edge]
+    side = np.interp(t, [0.0, RAMP_START, RAMP_START + RAMP_LENGTH], [start, start, stop])
+    return held - side
+
+
+def _delayed(t, target, t_off):
+    return np.interp(t - t_off, t, target, left=0.0)
+
+
+def charge_after_zero(t, current, error):
+    # charge of the boost's own sign delivered once the error has crossed zero
+    sign = 1.0 if error[0] > 0 else -1.0
+    crossed = np.flatnonzero(sign * error <= 0)
+    if crossed.size == 0:
+        raise BenchError("boost ramp: the error never crosses zero")
+    after = slice(crossed[0], None)
+    return float(np.trapezoid(np.clip(sign * current[after], 0, None), t[after]))
+
+
+def fit_t_off(table, t, currents):
+    # for each direction, the delay that gives the model the charge the
+    # block delivers after the error crosses zero
+    errors = np.array(sorted(float(key) for key in table))
+    boost = np.array([table[key] for key in sorted(table, key=float)]) * 1e-6
+    fitted = {}
+    for edge, current in currents.items():
+        error = ramp_error(t, edge)
+        target = np.interp(error, errors, boost)
+        measured = charge_after_zero(t, current, error)
+        modelled = lambda t_off: charge_after_zero(t, _delayed(t, target, t_off), error)
+        if measured <= modelled(0.0):
+            fitted[edge] = (0.0, measured)
+            continue
+        if measured > modelled(T_OFF_CEILING):
+            raise BenchError(f"boost ramp, {edge}: {measured * 1e15:.4g} fC after zero, more than a "
+                             f"{T_OFF_CEILING * 1e9:.0f} ns delay gives")
+        low, high = 0.0, T_OFF_CEILING
+        for _ in range(50):
+            middle = (low + high) / 2
+            low, high = (middle, high) if modelled(middle) < measured else (low, middle)
+        fitted[edge] = ((low + high) / 2, measured)
+    return {edge: delay for edge, (delay, _) in fitted.items()}, {edge: charge * 1e15 for edge, (_, charge) in fitted.items()}
+
+
+def fit_comp(text):
+    # mean Miller capacitance of a gate path, and the nulling zero 1/(rz cc)
+    cp, cn, rp, rn = _records(text, "cc", 4, "comp.sp")[0]
+    if min(cp, cn, rp, rn) <= 0:
+        raise BenchError(f"comp.sp: capacitances {cp:g}, {cn:g} pF and resistances {rp:g}, {rn:g} kohm")
+    zero_mhz = 1 / (2 * math.pi * (rp + rn) / 2 * 1e3 * (cp + cn) / 2 * 1e-12) / 1e6
+    return (cp + cn) / 2, zero_mhz
+
+
 def settle_times(t, vin, vout, ven):
     start = measure.enable_time(t, ven)
     keep = t >= start
@@ -257,10 +347,13 @@ def run_bench():
     if len(ac) != len(grid) or len(op) != len(grid):
         raise BenchError(f"ac.sp: {len(ac)} ac and {len(op)} op results for {len(grid)} common modes")
     simulate(_write_deck("step.sp", env, workdir), workdir)
+    boost_text = simulate(_write_deck("boost.sp", env, workdir), workdir)
+    comp_text = simulate(_write_deck("comp.sp", env, workdir), workdir)
     noise = _records(simulate(_write_deck("noise.sp", env, workdir), workdir), "noise", 1, "noise.sp")
     sleep = _records(simulate(_write_deck("wake.sp", env, workdir), workdir), "sleep", 1, "wake.sp")
 
-    params = fit_ac(ac)
+    cc_pf, zero_mhz = fit_comp(comp_text)
+    params = fit_ac(ac, zero_mhz)
     params["vn_on"], params["vp_off"] = fit_pairs(params["ugb_mhz"])
     step = measure.read_wave(workdir / "step.txt")
     params["slew_vus"], derived = fit_slew(step["time"], step["v(inp)"], step["v(out)"], params["vn_on"], params["vp_off"])
@@ -272,6 +365,13 @@ def run_bench():
     wake = measure.read_wave(workdir / "wake.txt")
     outputs = [wake[name] for name in ("v(out_low)", "v(out_high)")]
     params["cl_pf"] = LOAD_PF
+    params["boost_ua"] = fit_boost(_records(boost_text, "boost", 3, "boost.sp"))
+    params["cc_pf"] = cc_pf
+    ramp = measure.read_wave(workdir / "boost_ramp.txt")
+    # both ramps read in the model's sign: positive pulls the gates down
+    t_off, charge = fit_t_off(params["boost_ua"], ramp["time"], {"rise": -ramp["i(vpgr)"], "fall": -ramp["i(vpgf)"]})
+    params["t_off_ns"] = {edge: delay * 1e9 for edge, delay in t_off.items()}
+    params["boost_charge_fc"] = charge
     params["t_bias_ns"] = 0.0
     params["q_wake_pc"] = 0.0
     charge = fit_wake_charge(wake["time"], wake["v(enx)"], -wake["i(vdd)"], outputs,

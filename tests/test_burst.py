@@ -13,7 +13,8 @@ CASES = Path(__file__).parent / "cases"
 def params():
     flat = lambda value: {"0.20": value, "1.60": value}
     return {
-        "a0_db": flat(200.0), "ugb_mhz": flat(10.0), "p2_mhz": flat(40.0),
+        "a0_db": flat(200.0), "ugb_mhz": flat(10.0), "p2_mhz": flat(40.0), "zero_mhz": flat(1e9),
+        "boost_ua": {"-1.80": 0.0, "1.80": 0.0}, "cc_pf": 3.5, "t_off_ns": {"rise": 0.0, "fall": 0.0},
         "vn_on": 0.5, "vp_off": 1.3,
         "slew_vus": {edge: {group: 1e6 for group in ("both", "n", "p")} for edge in ("rise", "fall")},
         "vos_mv": 2.0, "t_bias_ns": 50.0, "iq_ua": flat(480.0), "ipd_ua": 0.07,

@@ -303,9 +303,33 @@ def test_cli_slew(tmp_path, capsys):
                                               "v(out)": ramp_output(t, edges, [10.0, 20.0])})
     code, figures, _ = run_cli(capsys, "slew", str(path))
     assert code == 0
-    assert set(figures) == {"rise_vus", "fall_vus", "edge1_rise_vus", "edge2_fall_vus"}
+    assert set(figures) == {"rise_vus", "fall_vus", "edge1_rise_vus", "edge2_fall_vus", "overshoot_mv", "ring_mv"}
     assert figures["rise_vus"] == pytest.approx(10.0, rel=1e-3)
     assert figures["fall_vus"] == pytest.approx(20.0, rel=1e-3)
+    assert figures["overshoot_mv"] == 0.0
+    assert figures["ring_mv"] == 0.0
+
+
+def test_cli_steps_in_millivolts(tmp_path, capsys):
+    t = time_axis(4e-6)
+    edges = [1e-6, 2.5e-6]
+    path = write_wave(tmp_path / "steps.txt", {"time": t, "v(inp)": square(t, edges),
+                                               "v(out)": bumped_output(t, edges, [0.012, 0.030])})
+    code, figures, _ = run_cli(capsys, "steps", str(path))
+    assert code == 0
+    assert figures["overshoot_mv"] == pytest.approx(30.0, abs=1.0)
+    assert figures["edge1_rise_overshoot_mv"] == pytest.approx(12.0, abs=1.0)
+    assert figures["edges"] == 2
+
+
+def test_cli_reenable_from_both_rails(tmp_path, capsys):
+    t, ven, low = wake_record(0.9, 0.0, 0.129)
+    _, _, high = wake_record(0.9, 1.8, 0.020)
+    path = write_wave(tmp_path / "reenable.txt", {"time": t, "v(en)": ven, "v(out_low)": low, "v(out_high)": high})
+    code, figures, _ = run_cli(capsys, "reenable", str(path))
+    assert code == 0
+    assert figures["overshoot_mv"] == pytest.approx(129.0, abs=2.0)
+    assert figures["overshoot_out_high_mv"] == pytest.approx(20.0, abs=2.0)
 
 
 def test_cli_follow_counts_edges_after_enable(capsys):
@@ -371,3 +395,127 @@ def test_cli_garbled_process():
     assert result.returncode != 0
     assert result.stdout == ""
     assert "non-finite" in result.stderr
+
+
+def bumped_output(t, edges, bumps, start=LOW, delay=20e-9, slope=50.0, width=30e-9):
+    # slewed steps, each with a half-sine bump past its final level of the given height
+    v = ramp_output(t, edges, [slope] * len(edges), start=start, delay=delay)
+    level = start
+    for when, bump in zip(edges, bumps):
+        target = HIGH if level == LOW else LOW
+        arrive = when + delay + abs(target - level) / (slope * 1e6)
+        inside = (t >= arrive) & (t <= arrive + width)
+        v[inside] += np.sign(target - level) * bump * np.sin(np.pi * (t[inside] - arrive) / width)
+        level = target
+    return v
+
+
+def test_overshoot_reads_each_edge_and_worst():
+    t = time_axis(4e-6)
+    edges = [1e-6, 2.5e-6]
+    vin = square(t, edges)
+    per_edge, worst, ringing = measure.overshoots(t, vin, bumped_output(t, edges, [0.030, 0.050]))
+    assert [edge[0] for edge in per_edge] == ["rise", "fall"]
+    assert per_edge[0][2] == pytest.approx(0.030, abs=1e-3)
+    assert per_edge[1][2] == pytest.approx(0.050, abs=1e-3)
+    assert worst == pytest.approx(0.050, abs=1e-3)
+    assert ringing == 0.0
+
+
+def test_overshoot_worst_in_both_orders():
+    t = time_axis(4e-6)
+    edges = [1e-6, 2.5e-6]
+    vin = square(t, edges)
+    _, first, _ = measure.overshoots(t, vin, bumped_output(t, edges, [0.080, 0.020]))
+    _, second, _ = measure.overshoots(t, vin, bumped_output(t, edges, [0.020, 0.080]))
+    assert first == pytest.approx(0.080, abs=1e-3)
+    assert second == pytest.approx(0.080, abs=1e-3)
+
+
+def test_undershoot_is_not_overshoot():
+    # a dip below the final value on a rising edge lies on the near side
+    t = time_axis(4e-6)
+    edges = [1e-6, 2.5e-6]
+    vin = square(t, edges)
+    v = bumped_output(t, edges, [-0.040, 0.0])
+    per_edge, worst, _ = measure.overshoots(t, vin, v)
+    assert per_edge[0][2] == 0.0
+    assert worst == 0.0
+
+
+def test_ringing_after_the_window_start():
+    t = time_axis(4e-6)
+    edges = [1e-6, 2.5e-6]
+    vin = square(t, edges)
+    v = ramp_output(t, edges, [50.0, 50.0])
+    late = (t > 1.2e-6) & (t < 1.3e-6)
+    v[late] += 0.004 * np.sin(2 * np.pi * (t[late] - 1.2e-6) / 50e-9)
+    per_edge, _, ringing = measure.overshoots(t, vin, v)
+    assert per_edge[0][3] == pytest.approx(0.004, abs=2e-4)
+    assert per_edge[1][3] == 0.0
+    assert ringing == pytest.approx(0.004, abs=2e-4)
+
+
+def test_overshoot_needs_a_window_past_the_ringing_time():
+    t = time_axis(4e-6)
+    edges = [1e-6, 2.5e-6]
+    with pytest.raises(MeasureError, match="window shorter"):
+        measure.overshoots(t, square(t, edges), ramp_output(t, edges, [50.0, 50.0]), ring_after=5e-6)
+
+
+def wake_record(final, begin, bump, stop=4e-6, rise=1e-6):
+    t = time_axis(stop)
+    ven = np.where(t < rise, 0.0, 1.8)
+    v = np.full_like(t, begin)
+    after = t >= rise
+    v[after] = final + (begin - final) * np.exp(-(t[after] - rise) / 40e-9)
+    bumpwin = (t >= rise + 400e-9) & (t <= rise + 460e-9)
+    v[bumpwin] += np.sign(final - begin) * bump * np.sin(np.pi * (t[bumpwin] - rise - 400e-9) / 60e-9)
+    return t, ven, v
+
+
+def test_wake_overshoot_from_either_rail():
+    t, ven, v = wake_record(0.9, 0.0, 0.129)
+    assert measure.wake_overshoot(t, ven, v) == pytest.approx(0.129, abs=2e-3)
+    t, ven, v = wake_record(0.9, 1.8, 0.050)
+    assert measure.wake_overshoot(t, ven, v) == pytest.approx(0.050, abs=2e-3)
+    t, ven, v = wake_record(0.9, 1.8, 0.0)
+    assert measure.wake_overshoot(t, ven, v) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_wake_overshoot_needs_a_move():
+    t, ven, v = wake_record(0.9, 0.9, 0.0)
+    with pytest.raises(MeasureError, match="nothing to measure"):
+        measure.wake_overshoot(t, ven, v)
+
+
+def test_merit_takes_the_slower_edge():
+    assert measure.merit(50.0, 40.0, 300.0) == pytest.approx(1333.33, rel=1e-4)
+    assert measure.merit(40.0, 50.0, 300.0) == pytest.approx(1333.33, rel=1e-4)
+    assert measure.merit(14.29, 16.44, 479.0) == pytest.approx(298.3, rel=1e-3)
+    with pytest.raises(MeasureError, match="not positive"):
+        measure.merit(40.0, 50.0, 0.0)
+
+
+def test_cli_merit_reads_the_quiescent_current(tmp_path, capsys):
+    t = time_axis(6e-6)
+    edges = [2e-6, 4e-6]
+    path = write_wave(tmp_path / "merit.txt", {"time": t, "v(inp)": square(t, edges),
+                                               "v(out)": ramp_output(t, edges, [60.0, 45.0])})
+    (tmp_path / "run.log").write_text("iq_ua = 300\n")
+    code, figures, _ = run_cli(capsys, "merit", str(path))
+    assert code == 0
+    assert figures["fall_vus"] == pytest.approx(45.0, rel=1e-3)
+    assert figures["fom"] == pytest.approx(1500.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("log", [None, "iq = 300\n", "iq_ua = lots\n"])
+def test_cli_merit_fails_without_a_quiescent_current(tmp_path, capsys, log):
+    t = time_axis(6e-6)
+    edges = [2e-6, 4e-6]
+    path = write_wave(tmp_path / "merit.txt", {"time": t, "v(inp)": square(t, edges),
+                                               "v(out)": ramp_output(t, edges, [60.0, 45.0])})
+    if log is not None:
+        (tmp_path / "run.log").write_text(log)
+    code, _, _ = run_cli(capsys, "merit", str(path))
+    assert code == 1

@@ -9,10 +9,13 @@ from macslew.measure import MeasureError
 from macslew.model import Model, ModelError, load
 
 
-def params(ugb_mhz=10.0, p2_mhz=40.0, a0_db=200.0, rise=1e6, fall=1e6, vos_mv=0.0):
+def params(ugb_mhz=10.0, p2_mhz=40.0, a0_db=200.0, rise=1e6, fall=1e6, vos_mv=0.0,
+           boost_ua=None, t_off_ns=0.0):
     flat = lambda value: {"0.20": value, "1.60": value}
     return {
-        "a0_db": flat(a0_db), "ugb_mhz": flat(ugb_mhz), "p2_mhz": flat(p2_mhz),
+        "boost_ua": boost_ua or {"-1.80": 0.0, "1.80": 0.0}, "cc_pf": 3.5,
+        "t_off_ns": {"rise": t_off_ns, "fall": t_off_ns},
+        "a0_db": flat(a0_db), "ugb_mhz": flat(ugb_mhz), "p2_mhz": flat(p2_mhz), "zero_mhz": flat(1e9),
         "vn_on": 0.5, "vp_off": 1.3,
         "slew_vus": {"rise": {"both": rise, "n": rise / 2, "p": rise / 2},
                      "fall": {"both": fall, "n": fall / 2, "p": fall / 2}},
@@ -104,26 +107,62 @@ def test_garbled_parameter_file_fails(tmp_path):
 
 
 # fit
-def two_pole_ac(level, ugb_mhz, p2_mhz, a0_db=90.0):
-    # crossover of wu/w * 1/sqrt(1 + (w/p2)^2) = 1
-    wu, p2 = ugb_mhz, p2_mhz
-    crossover = math.sqrt((-p2 ** 2 + math.sqrt(p2 ** 4 + 4 * p2 ** 2 * wu ** 2)) / 2)
-    phase = -90 - math.degrees(math.atan(crossover / p2))
-    return [level, a0_db, crossover * 1e6, phase]
+def pole_zero_ac(level, ugb_mhz, p2_mhz, zero_mhz, a0_db=90.0):
+    # crossover of wu/w * sqrt(1 + (w/z)^2)/sqrt(1 + (w/p2)^2) = 1, by bisection
+    magnitude = lambda w: ugb_mhz / w * math.sqrt(1 + (w / zero_mhz) ** 2) / math.sqrt(1 + (w / p2_mhz) ** 2)
+    low, high = ugb_mhz / 100, ugb_mhz * 100
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if magnitude(middle) > 1 else (low, middle)
+    crossover = math.sqrt(low * high)
+    return [level, a0_db, crossover * 1e6, modelbench.loop_phase(crossover, zero_mhz, p2_mhz)]
+
+
+def test_loop_phase_of_a_known_pole_and_zero():
+    assert modelbench.loop_phase(10.0, 10.0, 1e9) == pytest.approx(-45.0)
+    assert modelbench.loop_phase(10.0, 1e9, 10.0) == pytest.approx(-135.0)
 
 
 def test_ac_fit_returns_the_poles_it_was_made_from():
-    records = [two_pole_ac(0.4, 12.0, 90.0), two_pole_ac(0.9, 30.0, 150.0)]
-    fitted = modelbench.fit_ac(records)
-    assert fitted["ugb_mhz"]["0.40"] == pytest.approx(12.0, rel=1e-6)
-    assert fitted["p2_mhz"]["0.40"] == pytest.approx(90.0, rel=1e-6)
-    assert fitted["ugb_mhz"]["0.90"] == pytest.approx(30.0, rel=1e-6)
-    assert fitted["p2_mhz"]["0.90"] == pytest.approx(150.0, rel=1e-6)
+    records = [pole_zero_ac(0.4, 6.0, 60.0, 15.0), pole_zero_ac(0.9, 15.0, 40.0, 15.0)]
+    fitted = modelbench.fit_ac(records, 15.0)
+    assert fitted["ugb_mhz"]["0.40"] == pytest.approx(6.0, rel=1e-6)
+    assert fitted["p2_mhz"]["0.40"] == pytest.approx(60.0, rel=1e-6)
+    assert fitted["ugb_mhz"]["0.90"] == pytest.approx(15.0, rel=1e-6)
+    assert fitted["p2_mhz"]["0.90"] == pytest.approx(40.0, rel=1e-6)
+    assert fitted["zero_mhz"] == {"0.40": 15.0, "0.90": 15.0}
 
 
 def test_ac_fit_refuses_a_missing_crossover():
     with pytest.raises(modelbench.BenchError, match="0.6 V"):
-        modelbench.fit_ac([[0.6, 40.0, 0.0, -100.0]])
+        modelbench.fit_ac([[0.6, 40.0, 0.0, -100.0]], 15.0)
+
+
+def test_ac_fit_refuses_a_phase_no_pole_gives():
+    with pytest.raises(modelbench.BenchError, match="no output pole"):
+        modelbench.fit_ac([[0.6, 40.0, 10e6, -170.0]], 10.0)
+
+
+def test_comp_fit_gives_the_nulling_zero():
+    cc, zero = modelbench.fit_comp("cc 3.6 3.6 3.0 3.0\n")
+    assert cc == pytest.approx(3.6)
+    assert zero == pytest.approx(1 / (2 * math.pi * 3e3 * 3.6e-12) / 1e6)
+    with pytest.raises(modelbench.BenchError, match="comp.sp"):
+        modelbench.fit_comp("cc 3.6 -3.6 3.0 3.0\n")
+    with pytest.raises(modelbench.BenchError, match="no 'cc' line"):
+        modelbench.fit_comp("nothing\n")
+
+
+def test_nulling_zero_slows_the_settling_tail():
+    # a doublet: the loop's zero well inside the band leaves a slow tail
+    plain = Model(params(ugb_mhz=6.0, p2_mhz=1e4))
+    values = params(ugb_mhz=6.0, p2_mhz=1e4)
+    values["zero_mhz"] = {"0.20": 15.0, "1.60": 15.0}
+    with_zero = Model(values)
+    t, v_plain = small_step(plain, stop=300e-9)
+    _, v_zero = small_step(with_zero, stop=300e-9)
+    late = np.searchsorted(t, 100e-9)
+    assert abs(v_zero[late] - 0.91) > 1.5 * abs(v_plain[late] - 0.91)
 
 
 def test_pair_thresholds_sit_halfway_up_each_side():
@@ -248,3 +287,110 @@ def test_settle_comparison_of_a_model_with_itself_is_zero(tmp_path):
     assert errors["rise"] == pytest.approx(0, abs=0.5)
     assert errors["fall"] == pytest.approx(0, abs=0.5)
     assert transistor["rise"] < transistor["fall"]
+
+
+def dead_zone_table(zone=0.1, full=0.5, peak=140.0):
+    # zero inside the zone, linear to the peak at full, flat beyond
+    points = {}
+    for error in np.round(np.arange(-1.0, 1.0001, 0.01), 3):
+        size = min(max(abs(error) - zone, 0.0) / (full - zone), 1.0)
+        points[f"{error:.3f}"] = float(np.sign(error) * peak * size)
+    return points
+
+
+def test_boost_adds_its_rate_to_the_tail_rate():
+    # 140 uA over 3.5 pF is 40 V/us on top of the 10 V/us tail
+    model = Model(params(ugb_mhz=20.0, p2_mhz=200.0, rise=10.0, fall=10.0, boost_ua=dead_zone_table()))
+    t = np.linspace(0, 1e-6, 2001)
+    vin = np.where(t > 100e-9, 1.4, 0.4)
+    vout, _ = model.run(t, vin, dt=0.02e-9)
+    far = (vout > 0.45) & (vout < 0.85)
+    assert float(np.median(np.gradient(vout, t)[far])) == pytest.approx(50e6, rel=0.03)
+
+
+def test_steps_inside_the_dead_zone_see_no_boost():
+    plain = Model(params())
+    boosted = Model(params(boost_ua=dead_zone_table(zone=0.1)))
+    _, v_plain = small_step(plain)
+    _, v_boosted = small_step(boosted)
+    assert np.max(np.abs(v_plain - v_boosted)) < 1e-9
+
+
+def test_each_direction_keeps_its_own_delay():
+    # a late rising boost overshoots a rising step; the falling delay plays no part
+    t = np.linspace(0, 1.5e-6, 3001)
+    vin = np.where(t > 100e-9, 1.4, 0.4)
+    peaks = []
+    for rise, fall in ((0.0, 10.0), (10.0, 0.0)):
+        values = params(ugb_mhz=15.0, p2_mhz=60.0, rise=10.0, fall=10.0, boost_ua=dead_zone_table(zone=0.1))
+        values["t_off_ns"] = {"rise": rise, "fall": fall}
+        vout, _ = Model(values).run(t, vin, dt=0.02e-9)
+        peaks.append(float(np.max(vout)) - 1.4)
+    assert peaks[0] < 0.005
+    assert peaks[1] > 0.02
+
+
+def test_boost_lag_carries_the_output_past_its_target():
+    t = np.linspace(0, 1.5e-6, 3001)
+    vin = np.where(t > 100e-9, 1.4, 0.4)
+    peaks = []
+    for t_off_ns in (0.0, 10.0):
+        model = Model(params(ugb_mhz=15.0, p2_mhz=60.0, rise=10.0, fall=10.0,
+                             boost_ua=dead_zone_table(zone=0.1), t_off_ns=t_off_ns))
+        vout, _ = model.run(t, vin, dt=0.02e-9)
+        peaks.append(float(np.max(vout)) - 1.4)
+    assert peaks[0] < 0.005
+    assert peaks[1] > peaks[0] + 0.02
+
+
+def test_a_negative_boost_lag_is_refused():
+    with pytest.raises(ModelError, match="t_off"):
+        Model(params(t_off_ns=-1.0))
+    values = params()
+    values["t_off_ns"] = 2.0
+    with pytest.raises(ModelError, match="t_off"):
+        Model(values)
+
+
+def test_fit_boost_averages_the_gates_and_checks_the_sign():
+    table = modelbench.fit_boost([(-0.5, -100.0, -120.0), (0.0, 0.0, 0.01), (0.5, 130.0, 150.0)])
+    assert table == {"-0.500": -110.0, "0.000": 0.005, "0.500": 140.0}
+    with pytest.raises(modelbench.BenchError, match="not a sink"):
+        modelbench.fit_boost([(-0.5, 100.0, 100.0), (0.0, 0.0, 0.0), (0.5, -100.0, -100.0)])
+    with pytest.raises(modelbench.BenchError, match="points"):
+        modelbench.fit_boost([(0.5, 100.0, 100.0)])
+
+
+def test_charge_after_zero_counts_only_past_the_crossing():
+    t = np.linspace(0, 200e-9, 4001)
+    error = modelbench.ramp_error(t, "rise")
+    current = np.where((t > 65e-9) & (t < 80e-9), 100e-6, 0.0)
+    # the rising ramp crosses zero at 70 ns, so 10 ns of 100 uA count
+    assert modelbench.charge_after_zero(t, current, error) == pytest.approx(1e-12, rel=0.01)
+    error = modelbench.ramp_error(t, "fall")
+    assert modelbench.charge_after_zero(t, -current, error) == pytest.approx(1e-12, rel=0.01)
+    assert modelbench.charge_after_zero(t, current, error) == 0.0
+
+
+@pytest.mark.parametrize("lags", [(8e-9, 4e-9), (4e-9, 8e-9)])
+def test_fit_t_off_recovers_each_direction(lags):
+    table = dead_zone_table(zone=0.1)
+    errors = np.array(sorted(float(key) for key in table))
+    boost = np.array([table[key] for key in sorted(table, key=float)]) * 1e-6
+    t = np.linspace(0, 200e-9, 8001)
+    currents = {}
+    for edge, lag in zip(("rise", "fall"), lags):
+        target = np.interp(modelbench.ramp_error(t, edge), errors, boost)
+        currents[edge] = modelbench._delayed(t, target, lag)
+    t_off, charge = modelbench.fit_t_off(table, t, currents)
+    assert t_off["rise"] == pytest.approx(lags[0], rel=0.02)
+    assert t_off["fall"] == pytest.approx(lags[1], rel=0.02)
+    assert set(charge) == {"rise", "fall"}
+
+
+def test_fit_t_off_refuses_a_charge_no_lag_explains():
+    table = dead_zone_table(zone=0.1)
+    t = np.linspace(0, 200e-9, 4001)
+    stuck = np.full_like(t, 140e-6)
+    with pytest.raises(modelbench.BenchError, match="delay"):
+        modelbench.fit_t_off(table, t, {"rise": stuck, "fall": -stuck})

@@ -1,12 +1,22 @@
-* the five blocks as the model's block simulations wire them, kept apart from
+* the six blocks as the model's block simulations wire them, kept apart from
 * the top cell so that a slip in the top cell's wiring shows only in the whole run
 .subckt model_blocks vdd vss inp inn out en ibias
-XPD vdd vss en eni ibias ibin vbn vcn vbp vcp vfp vfn pg ng na macslew_pd
-XBIAS vdd vss ibin vbn vcn vbp vcp macslew_bias
+XPD vdd vss en eni enb ibias ibin pre vbn vcn vbp vcp vbn2 vbp2 vfp vfn pg ng na bn bp macslew_pd
+XBIAS vdd vss ibin vbn vcn vbp vcp vbn2 vbp2 pre macslew_bias
 XIN vdd vss inp inn vbn vcn vbp vcp pa na pg ng macslew_input
-XAB vdd vss eni vbn vbp vfp vfn pa na pg ng out macslew_classab
+XAB vdd vss eni vbn2 vbp2 vfp vfn pa na pg ng out macslew_classab
 XCOMP vss out pg ng macslew_comp
+XBST vdd vss enb inp inn vbn2 vbp2 pg ng bn bp macslew_boost
 .ends model_blocks
+
+* the same without the slew boost, for the tails' own slew rates
+.subckt model_base vdd vss inp inn out en ibias
+XPD vdd vss en eni enb ibias ibin pre vbn vcn vbp vcp vbn2 vbp2 vfp vfn pg ng na bn bp macslew_pd
+XBIAS vdd vss ibin vbn vcn vbp vcp vbn2 vbp2 pre macslew_bias
+XIN vdd vss inp inn vbn vcn vbp vcp pa na pg ng macslew_input
+XAB vdd vss eni vbn2 vbp2 vfp vfn pa na pg ng out macslew_classab
+XCOMP vss out pg ng macslew_comp
+.ends model_base
 
 * 10 uA from a kit pmos mirror on its own supply
 VBB vbb 0 {vdd}

@@ -1,4 +1,4 @@
-macslew model, unity-gain steps across the common-mode range into 10 pF
+macslew model, unity-gain steps across the common-mode range into 10 pF, slew boost left out
 .include @HEADER@
 .include @NETLIST@
 .include @BLOCKS@
@@ -11,7 +11,7 @@ RIN in inp 1k
 VEN enx 0 {vdd}
 REN enx en 1k
 
-XDUT vdd vss inp out out en ib1 model_blocks
+XDUT vdd vss inp out out en ib1 model_base
 CL out 0 10p
 
 .control

@@ -1,4 +1,6 @@
 macslew test deck, unity gain into 10 pF
+.include cells/macslew_bias.spice
+.include cells/macslew_input.spice
 .include cells/classa_lean.spice
 
 VDD vdd 0 {vdd}
