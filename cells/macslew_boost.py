@@ -8,9 +8,9 @@ OUT = Path(__file__).with_suffix(".spice")
 UNITS = string.ascii_uppercase
 RESISTOR_L = 100
 SINK_BLEED = 5
-SOURCE_BLEED = 2
+SOURCE_BLEED = 3
 SINK_GAIN = 17
-SOURCE_GAIN = 16
+SOURCE_GAIN = 19
 
 
 def mos(name, drain, gate, source, bulk, model, width, length, note):
@@ -72,8 +72,8 @@ def netlist():
     ]
     lines += bank("XMP8", "TP", "VBP2", "VDD", "VDD", "pfet_01v8", 2.4, 1, 3, "tail, three tenth units, 3 uA")
     lines += [
-        mos("XMN6", "DD", "DD", "VSS", "VSS", "nfet_01v8_lvt", 2, 0.5, "wide lvt load, drain headroom at 0.2 V common mode"),
-        mos("XMN7", "RN", "DD", "VSS", "VSS", "nfet_01v8_lvt", 2, 0.5, "inn side against the inp side at the rectifier"),
+        mos("XMN6", "DD", "DD", "VSS", "VSS", "nfet_01v8_lvt", 4, 1, "wide lvt load, drain headroom at 0.2 V common mode"),
+        mos("XMN7", "RN", "DD", "VSS", "VSS", "nfet_01v8_lvt", 4, 1, "inn side against the inp side at the rectifier"),
         mos("XMP9", "DD", "VBP2", "VDD", "VDD", "pfet_01v8", 1.2, 4, "0.1 uA keeps the load on while its side is off, so it turns back fast"),
         mos("XMP14", "RN", "VBP2", "VDD", "VDD", "pfet_01v8", 1.2, 4, "0.1 uA keeps the rectifier just on, so it turns on without slewing its gate"),
         mos("XMN9", "RN", "RN", "VSS", "VSS", "nfet_01v8_lvt", 1, 0.5, "rectifier"),

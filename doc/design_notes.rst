@@ -588,3 +588,243 @@ rise from near VSS to their boosted levels, about 80 ns after EN rises. A one-sh
 the reference less, or only the mirror lines and not the cascode lines,
 would be the first thing to try. It has not been tried, since the wake row
 is met with a large margin (0.169 us at ss_cold against 2 us).
+
+Second version
+--------------
+
+The second version adds the slew boost and brings the bandwidth and the
+output pair's current down to what the rows need. Every figure in this part
+is a schematic figure of ``signoff sim signoff/macslew.toml BENCH --corner
+CORNER --schematic``, or of ``signoff run signoff/macslew.toml``, on the
+cells of that moment, since the changed blocks lost their layout keys.
+
+Output pair, compensation and top sources
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The top sources went from 67.5 uA to 55 uA, the class-AB stacks from 15 uA
+to 5 uA, the output pair from 80 and 100 um to 30 and 33 um at the first
+version's density, and each Miller path to 3.6 pF. Before the boost was
+added the supply bench read 287.5 uA at tt with the first version's bias
+block, and the bottom mirror kept at least 6.7 uA during the fall at
+ss_cold (``make op``). The nulling resistors were swept on the ac bench over
+the grid at sf_cold with no boost in the circuit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - res_high_po length
+     - Least phase margin at sf_cold
+   * - 5.5 um (about 1.5 kohm)
+     - 57.2 deg
+   * - 7.3 um (about 2 kohm)
+     - 62.2 deg
+   * - 9.5 um (about 2.5 kohm)
+     - 68.2 deg
+   * - 12 um (about 3 kohm)
+     - 73.2 deg
+   * - 15 um (about 3.7 kohm)
+     - 78.9 deg, with 21.9 MHz at tt, over the 20 MHz band
+
+The 12 um resistor was kept. Its zero sits near the unity-gain frequency, so
+the settling has a slow doublet tail (see the model below), but it holds the
+phase margin once the boost adds its gain.
+
+Slew boost, sense circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Three sense circuits failed before the one in the cell.
+
+* Flipped voltage followers holding each sense source worked at 0.9 V but
+  regulate only over about 0.4 V of input. Above that window the held node
+  drops to the shunt's Vgs and the sense device turns on at rest: 28 uA of
+  rest current into the gates at tt and 59 uA at ff_hot, and 229 to 410 fC
+  of charge after turn-off.
+* Class-AB holders behind a two-device level shift need the input at least
+  Vgs,n + Vsg,p from the rail, so at ss_cold and sf_cold both senses starve
+  between about 0.57 V and 1.05 V: 1 to 8 uA of boost and a dead zone of
+  0.35 to 0.7 V at 0.9 V.
+* Class-A pairs with a high-gain mirror behind a current rectifier reach the
+  rows' boost from a few microamperes of tail, and a diode-connected mirror
+  turns itself off with its own current, but the first cut missed on three
+  counts. The LVT rectifier copy leaked 33 uA at fs_hot and ff_hot at rest,
+  because a pfet_01v8_lvt at zero Vsg still conducts there. A mirror of one
+  1.2 um diode to one 4.8 um copy gave a ratio of 2.3, because the kit bins
+  the models by width. And 8 um by 1 um loads at 1.5 uA took 10 to 20 ns to
+  swing, so 1000 fC of charge followed the zero crossing.
+
+The cell keeps the class-A pairs. Each pair's drain goes straight onto its
+rectifier, so the pair's tail is the only standing current. The loads and
+the rectifier run at L = 1, against the leakage and the drain-induced
+barrier lowering at fs_hot, with an SVT switch in series so that no LVT PMOS
+stands across the supply asleep. Every ratio is a bank of equal units.
+Bleeds at BN and BP cut the mirrors' subthreshold tails, and 0.1 uA
+keep-alives hold the loads and the rectifiers just on, so they turn on
+without slewing their gates. The block bench then read 5.8 to 9.6 uA
+standing, under 1.5 nA into the gates at rest and 25 to 185 fC after
+turn-off over the five corners.
+
+Slew boost over mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first ``signoff run`` on the amplifier missed the phase margin over 30
+mismatch samples (23.9 deg at sf_cold and 0.6 V) and the offset stretch row
+(8.56 mV). Over 30 samples of the boost block alone, the dead zone spread by
+27 to 50 mV, and in a few samples the falling side was on at rest, with up
+to 35 uA into the gates. The falling side's bleed, 2 uA against 0.6 uA of
+keep-alive through its gain of 6, left too little margin against the
+mismatch of its 2/0.5 copy mirror. The bleed went to 3 uA, the copy mirror
+to 4/1, and the falling gain from 16 to 19 to keep the slew. Over 30 samples
+the rest current into PG is then at most 1.4 nA at every corner. A first
+fix with a 4 uA bleed left the falling edge at 28.3 V/us at ss_cold, and
+one with larger rising loads (4/2) doubled the rising turn-off charge.
+
+An input stage with a larger bottom mirror (44/1) and top sources (198/1.5)
+cut the offset to 3.34 mV over 30 samples, but the same run lost the rising
+slew at ss_cold (36.9 V/us), the ringing row (1.98 mV at ff_hot) and the
+small-step overshoot (59.8 mV at ff_hot), so it was not kept.
+
+Unboosted bias lines and the boost enable
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The IBIN diode now makes the unboosted VBN2, and the one-shot feeds PRE, a
+half-unit diode of its own behind which VBN and VBP are made. Three failures
+were met on the way, each on the schematic with the first version's other
+blocks and no boost.
+
+* VBP2 first had the low-voltage cascode on VCP. VCP takes about 300 ns to
+  slew the top cascodes' gates on a wake, and the cascode stayed off until
+  then, so VBP2 undershot to 0.78 V against 0.99 V and drove VCN to 1.42 V
+  and VFN to 1.62 V at ff_hot. The VBP2 diode and its copy lost the cascode.
+  The copy reads 2 to 3 % low at 0.5 V of Vsd.
+* The precharge source kept at 3/2 ran the half-unit diode up to 9.8 times
+  its current and left 110 mV of overshoot on a quick re-enable at ff_hot.
+  At 1.5/2 it gives 7 to 24 uA and 9.1 mV.
+* Halving the cascode-gate devices by width moved VCP up 49 mV and VCN down
+  30 mV, so XMB5 was halved by length and XMB7 set to 0.55/2.2, within 15 mV
+  of the first version's levels.
+
+ENB is the NOR of ENIB and the delayed one-shot node, so it rises 92 to
+257 ns after ENI and falls with it, and a 20 ns low on EN restarts the
+one-shot. The bias block draws 23.0 uA at tt (block bench).
+
+Power-down figure withheld at ff_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the smaller output PMOS the output charges its load more slowly in
+power-down. After 100 us the supply bench at ff_hot still saw 42.7 nA of
+load current and withheld the figure, so the row had no value. The bench now
+sleeps 300 us, and reads 0.177 uA at ff_hot.
+
+Rows missed after three attempts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each row below stands in signoff/pending with its best figure. The last
+column of each table is the figure of the committed cells in the final
+``signoff run signoff/macslew.toml`` (schematic, 2026-12-25).
+
+Model against the transistors (``model_settle``, at most 15 % at tt). The
+boosted falling edge reaches about 0.5 V in 10 ns, then the output gates
+swing past their quiescent levels, the output stalls or moves back up by up
+to 150 mV, and it settles from there with the slow tail of the nulling
+zero's doublet. The model slews and settles without that recovery.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Error before
+     - Error after
+   * - 1
+     - Boost rate added to the clipped first-stage rate, with a first-order
+       lag fitted from the block's charge after turn-off
+     - 3.1 % (first version)
+     - 19.2 %
+   * - 2
+     - The lag replaced by a turn-off delay, and the boost table taken at
+       the 0.4 V and 1.4 V levels of the steps
+     - 19.2 %
+     - 25.4 %
+   * - 3
+     - One delay for each direction, with the falling ramp read in the
+       model's sign
+     - 25.4 %
+     - 53 %
+   * - 4
+     - The nulling zero of the Miller paths in the model, from the
+       compensation block's Rz and Cc
+     - 53 %
+     - 24.6 %
+   * - 5
+     - In the circuit, 2 kohm nulling resistors (7.3 um)
+     - 24.6 %
+     - 5.8 %, but the rising slew fell to 37.3 V/us at ss_cold, the
+       overshoot rose to 62.8 mV at ff_hot and the phase margin with the
+       boost partway on to 6.9 deg, so the circuit change was not kept
+   * - committed
+     - Attempt 4 on the final cells
+     -
+     - 32.4 %
+
+Phase margin with the boost held partway on (``phase_margin_boost``, at least
+45 deg at sf_cold and ff_hot). A DC source of 0.25 V in series with the
+boost's INP leaves the boost's own error at 85 to 200 mV, inside its soft rise, while the
+input stage takes up its standing current 100 to 130 mV off balance, with
+its own gain reduced. The loop's unity-gain frequency then doubles to 20 to
+36 MHz and meets the output pole. The transient rows do not show it: the
+steps of 60 to 600 mV ring by at most 0.46 mV after 100 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Least phase margin before
+     - After
+   * - 1
+     - First boost that met the slew and overshoot rows
+     - none
+     - 23.2 deg (sf_cold, 0.4 V, -0.25 V)
+   * - 2
+     - Degeneration resistors 100 um to 160 um, bleeds 5 and 2 uA to 3 and
+       1 uA, for a softer rise at the same dead zone
+     - 23.2 deg
+     - 31.3 deg, with the rising slew at 37.5 V/us at ss_cold and 3.3 uA of
+       rest current at fs_hot
+   * - 3
+     - Output mirror gains 17 and 16 down to 12 and 11
+     - 23.2 deg
+     - 38.5 deg, with 28.8 V/us at ss_cold
+   * - committed
+     - Falling bleed 3 uA and gain 19, for the mismatch
+     -
+     - 14.3 deg
+
+Charge after turn-off, rising (``boost_charge_rise``, at most 175 fC at
+ss_cold and ff_hot, the error ramped through zero at 50 V/us on the block
+bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Charge at ff_hot before
+     - After
+   * - 1
+     - Sink mirror gain 16
+     - none
+     - 170.6 fC, with 38.3 V/us rising at ss_cold
+   * - 2
+     - Sink mirror gain 17, for the slew at ss_cold
+     - 170.6 fC
+     - 185.3 fC
+   * - 3
+     - Gains 12 and 11
+     - 185.3 fC
+     - 116.1 fC, with 28.8 V/us at ss_cold
+   * - committed
+     - Gain 17
+     -
+     - 185.3 fC, with the amplifier's overshoot at most 22.9 mV on the 1 V
+       step and 48.5 mV on the small steps

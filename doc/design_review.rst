@@ -239,8 +239,114 @@ gives no figure because the output still charges its load at 1141 nA, while
 20 us and 100 us give 0.0745 uA and 0.0732 uA (``signoff sim`` of the supply
 bench with ``--at sleep_us=5,20,100``).
 
+Findings on the drawn version and the second-version plan
+---------------------------------------------------------
+
+R17 to R23 concern the drawn first version and R24 to R28 the plan of the
+second version. Figures are schematic figures of the final
+``signoff run signoff/macslew.toml`` (2026-12-25) unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R17
+     - A class-A amplifier on Macslew's own bias and input stage met every
+       row at less current than Macslew, and slewed faster at equal current.
+     - Serious for the product's claim
+     - The second version: a slew boost, the bandwidth brought down to
+       13 to 17 MHz at 0.9 V, and the output pair sized from its sf_cold
+       current. The supply current is 273.6 uA at tt.
+     - ``make classa`` on the rebuilt class-A cells (Class-A comparison).
+       The rows ``quiescent_current_boost`` (at most 300 uA) and
+       ``slew_merit`` (at least 1300 (V/us)pF/mA: 3365 at tt).
+   * - R18
+     - The whole amplifier's layout is never checked.
+     - Serious
+     - Not in this version. The next layout splits the top cell into
+       macslew_core and the wire-load wrapper.
+     - Open, under the key layout in signoff/pending.
+   * - R19
+     - The bottom mirror row has no dummies.
+     - Serious for offset
+     - Not in this version, as R18.
+     - Open, under the key layout.
+   * - R20
+     - The top sources are not common-centroid.
+     - Moderate
+     - Not in this version, as R18.
+     - Open, under the key layout.
+   * - R21
+     - Nothing collects carriers around the output NMOS.
+     - Moderate
+     - Not in this version, as R18.
+     - Open, under the key layout.
+   * - R22
+     - A quick re-enable rang at ff_hot.
+     - Moderate
+     - The cascode generators, the class-AB stacks and the boost hang on the
+       unboosted VBN2 and VBP2, and the one-shot feeds only PRE.
+     - The reenable bench (EN high 60 ns, low 20 ns, high) with the row
+       ``reenable_overshoot``: 30.6 mV at ff_hot against 50 mV.
+   * - R23
+     - ``make sim`` failed on a fresh clone for want of the GDS.
+     - Moderate
+     - ``make sim`` builds the GDS first.
+     - ``make sim`` run once on the final tree (see the README).
+   * - R24
+     - A lower output current at the same widths takes the DC gain.
+     - Serious
+     - The output PMOS keeps the first version's density (30 um at about
+       95 uA at tt).
+     - ``dc_gain`` and ``dc_gain_target``: 72.1 dB at fs_hot and 0.2 V;
+       ``dc_gain_mismatch``: 68.8 dB over 30 samples at fs_hot.
+   * - R25
+     - The boost turns off too slowly for the overshoot bound.
+     - Serious
+     - Each direction sums its sense into one rectifier and one mirror; the
+       mirrors turn themselves off with their own current, and bleeds cut
+       their tails.
+     - ``boost_charge_rise`` and ``boost_charge_fall`` on the block bench:
+       185.3 fC rising at ff_hot, against 175 fC, missed and pending, and
+       119.4 fC falling. ``overshoot``: 22.9 mV at ff_hot.
+   * - R26
+     - The partly-on boost adds loop gain that the ac bench never sees.
+     - Serious
+     - The boost rises over about 0.3 V beyond its dead zone, through
+       100 kohm of degeneration.
+     - ``phase_margin_boost``: 14.3 deg at sf_cold, missed and pending, with
+       three attempts in the design notes. ``overshoot_small_steps`` and
+       ``ringing_small_steps``: 48.5 mV and 0.46 mV at most.
+   * - R27
+     - The output-pole budget failed at sf_cold.
+     - Serious
+     - The output pair was sized from its sf_cold current, with 3.6 pF a
+       path and 3 kohm nulling resistors.
+     - ``phase_margin`` and ``phase_margin_target``: 73.9 deg at sf_cold;
+       ``phase_margin_mismatch``: 66.5 deg over 30 samples.
+   * - R28
+     - The wake change did nothing, and the one-shot boosted the boost.
+     - Serious
+     - VBN2 and VBP2 come from the unboosted IBIN diode, and the boost's
+       enable ENB rises only when the one-shot has ended.
+     - The reenable bench above, and ``wake`` (0.305 us at ss_cold).
+
+The lesser points of the review: the dead zone on the 10 mV common-mode
+sweep and over mismatch was run on the block bench only at 0.9 V (30
+samples give 20 to 166 mV rising and 25 to 308 mV falling over the corners),
+so it stands open as boost_dead_zone. The unity-gain frequency at 0.2 V with
+the PMOS pair alone is 5.4 MHz at ss_cold (ac bench). The bottom mirror was
+rescaled to 33/0.75 at the output NMOS's density, and V(NA) - V(NG) lies
+between -52 and 32 mV over the grid at the five corners (ac bench, nominal).
+The model has a turn-off delay for each direction.
+
 Runs still to come
 ------------------
 
-None. The model, the burst replay, the class-A comparison (R14) and the
-datasheet figures of R15 and R16 have been run, each as named above.
+The drawn second version (R18 to R21), the datasheet, and the crossings of
+the second version, which wait for its open rows (see the README).

@@ -2,147 +2,155 @@
 
 Macslew is a rail-to-rail class-AB buffer amplifier for SKY130. It drives the
 decision-threshold and common-mode lines of a burst-mode optical receiver,
-slews both edges into 10 pF at 14 V/us or more, and sleeps between bursts. It runs from 1.62 V to 1.98 V between -40 C and 85 C.
+slews both edges into 10 pF at 40 V/us or more, and sleeps between bursts. It
+runs from 1.62 V to 1.98 V between -40 C and 85 C.
 
 The amplifier is a two-stage Miller design. Complementary LVT input pairs are
 summed in a folded cascode. A floating class-AB control (two floating LVT
 transistors between PG and NG) drives the common-source output pair, and a
 copy of the same two transistors in the other summing branch acts as a
-floating current source. Enable-driven clamps put every bias line and both
-output gates at a rail in power-down, and a one-shot boosts the bias reference
-for about 200 ns on wake-up. A bias detector holds the amplifier in power-down
-while no current flows into IBIAS, so a missing or late bias source leaves the
-output pair off.
+floating current source. A slew boost senses INP - INN with a class-A NMOS
+pair for rising outputs and a PMOS pair for falling ones. Inside a dead zone
+of about 60 to 200 mV it is off; beyond it, it pulls equal currents out of
+PG and NG (or pushes them in) through one mirror for each direction, so the
+class-AB output delivers CL dV/dt on both edges from an idle current of about
+95 uA. Enable-driven clamps put every bias line and both output gates at a
+rail in power-down. A one-shot boosts the input tails' and top sources' bias
+lines for about 100 to 250 ns on wake-up, while the cascode generators, the
+class-AB stacks and the slew boost hang on unboosted lines, and the boost is
+enabled only once the one-shot has ended. A bias detector holds the
+amplifier in power-down while no current flows into IBIAS, so a missing or
+late bias source leaves the output pair off.
 
 ```
                  EN        IBIAS (10 uA in)
                  |           |
           +------v-----------v------+
-          | power-down: enable      |  ENI, clamps on every bias line,
-          | buffer, one-shot, IBIAS |  PG and NG, bias input switch
+          | power-down: enable      |  ENI, ENB, clamps on every bias line,
+          | buffer, one-shot, IBIAS |  PG, NG and the boost mirrors
           | switch, clamps          |
           +------------+------------+
-                       | IBIN
+                       | IBIN, PRE
           +------------v------------+
-          | bias: cascoded mirrors  |  VBN VCN VBP VCP
+          | bias: cascoded mirrors  |  VBN VCN VBP VCP (boosted on wake)
+          |                         |  VBN2 VBP2 (never boosted)
           +------------+------------+
                        |
   INP --->+------------v------------+  PA NA  +-----------------------+
   INN --->| input: LVT NMOS and     |-------->| class AB: floating    |
-          | PMOS pairs, folded      |  PG NG  | source, floating      |---+---> OUT
-          | cascode summing         |-------->| control, output pair  |   |
-          +-------------------------+         +-----------+-----------+   |
-                                                PG, NG    |               |
-                                          +---------------+-------+       |
-                                          | compensation: 2 x     |<------+
-                                          | (1.8 pF MIM + Rz)     |
-                                          +-----------------------+
+    |     | PMOS pairs, folded      |  PG NG  | source, floating      |---+---> OUT
+    |     | cascode summing         |-------->| control, output pair  |   |
+    |     +-------------------------+    ^    +-----------+-----------+   |
+    |                                    |      PG, NG    |               |
+    |     +-------------------------+    |    +-----------+-----------+   |
+    +---->| slew boost: dead-zone   |----+    | compensation: 2 x     |<--+
+          | sense pairs, rectifiers |         | (3.6 pF MIM + Rz)     |
+          | and one mirror a side   |         +-----------------------+
+          +-------------------------+
 ```
 
 ## Results
 
-The figures are from `signoff run signoff/macslew.toml`, as run by `.ci/run`
-on a clean clone of main at commit 3ddd5e4 with an empty HOME (2026-12-25,
-483 s for the whole CI run). The five blocks are drawn, and every figure is
-**extracted**: each block's netlist is Magic's extraction of its drawn cell
-with wire capacitance (parasitics "c"), and the wires between the blocks are
-the top cell's loads read from the drawn assembly. The verdict of that run was
-SIGNOFF PASS. Where a row runs over the common-mode grid, the figure given is
-the least over the grid. The corners are the five of the locked
-specification.
+The figures are from `signoff run signoff/macslew.toml` on the second
+version (the CI run named at the end of this section). Every block of the second version is simulated from its
+schematic, with the top cell's estimated wire loads, because each changed
+block lost its layout key: every figure is a **schematic** figure. The last
+line of that run is SIGNOFF OPEN, not a sign-off: every item that fails
+stands in signoff/pending (below). Where a row runs over the common-mode
+grid, the figure given is the least over the grid. The corners are the five
+of the locked specification.
 
-| Row | Limit | Worst figure | Corner | Typical (tt) | Source |
-|---|---|---|---|---|---|
-| Slew rate, rising | at least 8 V/us | 16.44 V/us | ss_cold | 26.31 V/us | extracted |
-| Slew rate, falling | at least 8 V/us | 14.29 V/us | ss_cold | 16.65 V/us | extracted |
-| Unity-gain bandwidth at 0.9 V | at least 8 MHz | 24.00 MHz | fs_hot | 28.91 MHz | extracted |
-| Phase margin, 0.2 V to VDD-0.2 V | at least 55 deg | 64.47 deg | sf_cold, VDD-0.2 V | 75.92 deg | extracted |
-| DC gain, 0.2 V to VDD-0.2 V | at least 66 dB | 69.93 dB | fs_hot, 0.2 V | 82.13 dB | extracted |
-| Wake-up to within 10 mV | at most 2 us | 0.169 us | ss_cold | 0.116 us | extracted |
-| Power-down current | at most 0.5 uA | 0.073 uA | ff_hot | not judged | extracted |
-| Quiescent current | at most 600 uA | 479.0 uA | tt | 479.0 uA | extracted |
-| 1 mV settling, woken from sleep, typical | at most 500 ns | 115.8 ns | tt | 115.8 ns | extracted |
-| 1 mV settling, woken from sleep, every corner | at most 1000 ns | 153.6 ns | fs_hot | 115.8 ns | extracted |
-| Behavioural model against transistors, 1 mV settling | at most 15 % | 3.14 % | tt | 3.14 % | model against extracted |
-| Offset sigma, 30 samples (stretch) | at most 4 mV | 3.375 mV | tt | 3.375 mV | extracted |
-| Noise at 1 MHz (stretch) | at most 20 nV/rtHz | 19.40 nV/rtHz | fs_hot | 16.24 nV/rtHz | extracted |
+| Row | Limit | Worst figure | Corner | Typical (tt) |
+|---|---|---|---|---|
+| Slew rate, rising | at least 8 V/us | 40.71 V/us | ss_cold | 92.08 V/us |
+| Slew rate, falling | at least 8 V/us | 121.1 V/us | ss_cold | 250.4 V/us |
+| Unity-gain bandwidth at 0.9 V | at least 8 MHz | 13.22 MHz | fs_hot | 16.29 MHz |
+| Phase margin, 0.2 V to VDD-0.2 V | at least 55 deg | 73.91 deg | sf_cold, VDD-0.2 V | 84.29 deg |
+| DC gain, 0.2 V to VDD-0.2 V | at least 66 dB | 72.06 dB | fs_hot, 0.2 V | 83.23 dB |
+| Wake-up to within 10 mV | at most 2 us | 0.305 us | ss_cold | 0.206 us |
+| Power-down current | at most 0.5 uA | 0.177 uA | ff_hot | not judged |
+| Quiescent current | at most 600 uA | 273.6 uA | tt | 273.6 uA |
+| 1 mV settling, woken from sleep, typical | at most 500 ns | 200.4 ns | tt | 200.4 ns |
+| 1 mV settling, woken from sleep, every corner | at most 1000 ns | 273.3 ns | fs_hot | 200.4 ns |
+| Behavioural model against transistors, 1 mV settling | at most 15 % | **32.4 %, missed** | tt | 32.4 % |
+| Offset sigma, 30 samples (stretch) | at most 4 mV | **4.03 mV, missed** | tt | 4.03 mV |
+| Noise at 1 MHz (stretch) | at most 20 nV/rtHz | 17.31 nV/rtHz | fs_hot | 14.44 nV/rtHz |
 
 The project's own rows, in the same run:
 
-| Row | Limit | Worst figure | Corner | Source |
-|---|---|---|---|---|
-| Supply current, EN high, IBIAS open or 30 us late | at most 5 uA | 0.359 uA | ff_hot | extracted |
-| Output error 29 us after a late bias current | at most 10 mV | 0.024 mV | ff_hot | extracted |
-| Voltage left for the outside bias source | at least 0.5 V | 0.871 V | ss_cold | extracted |
-| Phase margin at 0.6 V, each of 30 mismatch samples | at least 55 deg | 65.54 deg | sf_cold, sample 14 | extracted |
-| DC gain at 0.2 V, each of 30 mismatch samples | at least 66 dB | 67.33 dB | fs_hot, sample 10 | extracted |
+| Row | Limit | Worst figure | Corner |
+|---|---|---|---|
+| Slew rate with the boost, each edge | at least 40 V/us | 40.71 V/us rising | ss_cold |
+| Overshoot on the 0.4 V to 1.4 V step | at most 50 mV | 22.85 mV | ff_hot |
+| Excursion past the final value after 100 ns, that step | at most 1 mV | 0.88 mV | tt |
+| Overshoot on steps of 60 to 600 mV about 0.9 V | at most 50 mV | 48.52 mV | ff_hot |
+| Excursion past the final value after 100 ns, those steps | at most 1 mV | 0.46 mV | sf_cold |
+| Quiescent current of the second version | at most 300 uA | 273.6 uA | tt |
+| Slower edge x 10 pF / quiescent current | at least 1300 (V/us)pF/mA | 3365 | tt |
+| Phase margin with the boost held partway on | at least 45 deg | **14.29 deg, missed** | sf_cold, 0.4 V |
+| Overshoot after a quick re-enable | at most 50 mV | 30.60 mV | ff_hot |
+| Boost alone: charge after turn-off, rising | at most 175 fC | **185.3 fC, missed** | ff_hot |
+| Boost alone: charge after turn-off, falling | at most 175 fC | 119.4 fC | ff_hot |
+| Boost alone: current at a 1 V error, rising and falling | at least 100 uA | 138.4 uA rising | ss_cold |
+| Boost alone: current into PG and NG at rest | at most 20 nA | 0.39 nA | ff_hot |
+| Boost alone: standing current | at most 10 uA | 9.43 uA | ff_hot |
+| Unity-gain bandwidth at 0.9 V, the second version's band | 10 to 20 MHz | 13.22 to 16.63 MHz | fs_hot, tt |
+| Phase margin, target | at least 60 deg | 73.91 deg | sf_cold |
+| DC gain, target | at least 70 dB | 72.06 dB | fs_hot, 0.2 V |
+| Supply current, EN high, IBIAS open or 30 us late | at most 5 uA | 0.48 uA | ff_hot |
+| Output error 29 us after a late bias current | at most 10 mV | 0.039 mV | fs_hot |
+| Voltage left for the outside bias source | at least 0.5 V | 0.888 V | ss_cold |
+| Phase margin at 0.6 V, each of 30 mismatch samples | at least 55 deg | 66.50 deg | sf_cold, sample 19 |
+| DC gain at 0.2 V, each of 30 mismatch samples | at least 66 dB | 68.79 dB | fs_hot, sample 19 |
 
-The offset of 300 fixed-seed samples at tt is 3.151 mV on the extracted
-blocks (the offset300 run of the datasheet) and was 3.198 mV on the schematic
-(`make offset300`, run before the blocks were drawn), against the stretch
-limit of 4 mV. The 32 crossings of process, supply, temperature and passives
-(`make crossings`, schematic) are in doc/crossings.rst. Each meets the
-limits of its rows.
+In the same run the planted faults were caught: both Miller capacitors on PG
+by the phase margin row, the bias block wired past the bias input switch by
+the power-down row, and the boost's sense inputs swapped by the boost block's
+rising current row. The fourth, the class-AB stack's sink on the cascode line,
+moves the model row, which is missed without it too, so it stands open.
 
-Area, from `signoff run signoff/macslew_layout.toml` in the same CI run
-(SIGNOFF PASS: DRC, LVS and extraction of the five blocks, one row on each
-block, the layout fault caught): bias 1847.6 um2, input 4022.6 um2, class AB
-3420.6 um2, compensation 2476.9 um2, power-down 919.6 um2, 12687 um2 of blocks
-in all. The assembly that places them and draws the wires between them is
-160.08 um by 138.69 um (22201 um2), the layout script's own figure; the
-assembly is not a sign-off cell. doc/layout.png, made by layout/picture.py,
-shows it.
+`signoff run signoff/macslew_layout.toml` in the same CI run draws the input,
+class-AB and compensation blocks from their second-version netlists and finds
+them clean in DRC and matching in LVS, and the dropped via in the input stage
+is caught by LVS. Its block rows still hold the first version's values, so
+the class-AB and compensation rows miss, and the bias and power-down blocks
+are not drawn again. Its last line is SIGNOFF OPEN.
 
-The list of open items, signoff/pending, which CI prints, is empty. In the
-same run the three planted faults were caught: both Miller capacitors on PG
-by the phase margin row (10.2 degrees at fs_hot and 0.9 V), the class-AB
-stack's sink on the cascode line in the top cell by the model row (24.9 % at
-tt), and a dropped via in the input stage's layout by LVS. A fourth, the bias
-block wired past the bias input switch, was caught by the power-down row
-(10.1 uA at ff_hot).
+## Open items
 
-## Model, burst replay and datasheet
+signoff/pending, which CI prints, lists every item not met with its reason:
+the layout of the second version, the model row, the phase margin with the
+boost held partway on, the rising turn-off charge at ff_hot, the block rows
+of the layout configuration, the class-AB sink fault, the boost's range and
+dead zone, and the datasheet. The design notes record the attempts at each
+missed row. The offset stretch row, at 4.03 mV against 4 mV, gates nothing
+and is printed as missed.
+
+The boost covers rising steps that end above about 0.8 V and falling steps
+that end below about VDD-0.8 V, which includes the 0.4 V to 1.4 V step and
+every step of the small-step bench. Steps wholly inside the other part of
+the range slew on the input tails alone.
+
+## Model, burst replay, class-A comparison and datasheet
 
 The behavioural model (macslew/model.py) is a leaky integrator clipped at the
-slew rate of the conducting pairs, followed by the output pole, with a bias
-delay and a wake charge on waking. The model bench fits it from block
-simulations at the corner (open loop over the common-mode grid, a step across
-the range, noise and a wake) and compares its 1 mV settling time on the follow
-bench's steps with the whole circuit's, on the extracted blocks. `make model`
-gave errors of 3.1 % (tt) to 9.0 % (ff_hot) at the five corners.
+slew rate of the conducting pairs, with the slew boost's rate added on top,
+followed by the output pole and the nulling zero of the Miller paths, with a
+bias delay and a wake charge on waking. The boost's current against the
+error, with its dead zone and soft rise, and each direction's turn-off delay
+are fitted from a run of the boost block alone, and the nulling zero from the
+compensation block. The tails' own slew rates come from a step of the
+amplifier without its boost. On the follow bench at tt the model settles the
+rising edge to 1 mV in 62.4 ns against the transistors' 82.0 ns, and the
+falling edge in 135.5 ns against 200.4 ns, so the model row misses with
+32.4 %. After the boosted fall the transistors' output gates swing past their
+quiescent levels, and the output stalls and moves back up by up to 150 mV
+before it settles; the model does not show that recovery. The design notes
+record the attempts. `make model` runs as before at the five corners.
 
-The burst record (14 bursts over 166.5 us, EN high 40.5 % of the time, 2 us
-guard) replayed by `make burst` gives output errors under 0.11 mV at the start
-of each burst's data at every corner, and a mean supply current of 198.6 uA
-on the model and 202.8 uA on the extracted blocks at tt. On waking the
-extracted circuit's output moves up to 199 mV beyond its new level and rings for about 30 ns
-before it settles, which the model does not show. The design notes give the
-bias lines during that transient.
-
-A class-A two-stage Miller amplifier run through the same slew, ac and supply
-benches (`make classa`) slews faster than Macslew on both edges at every
-corner at the same quiescent current, and meets the slew, bandwidth and phase
-margin rows from 101 uA. Its figures are schematic figures, against
-Macslew's extracted ones. Its single input pair covers only 0.70 V to
-VDD-0.40 V, with 45 to 55 dB of gain, where Macslew keeps at least 69.9 dB
-over the whole common-mode range. Into 10 pF both slew rates are set by the
-first stage's current over the Miller capacitance, so Macslew's class-AB
-output does not raise its slew rate above that of a class-A amplifier at the
-same current.
-
-`make datasheet` writes doc/datasheet.md from its own `signoff sim` runs and
-the three results above. The committed datasheet was written by
-`make datasheet` on a clean clone of main at commit dda143f (2026-12-25, 55
-minutes for the whole target, model, burst replay and class-A comparison
-included); the model errors, burst figures and class-A comparison of that run
-are the ones given above. The generator's text was changed later to name
-the source of each section, and the datasheet was rendered again from the
-same runs (`python3 -m macslew.datasheet --no-run`). Its figures agree with
-the results table. Every figure of that run is extracted. Asleep
-with OUT held at 0.9 V by another driver, the output PMOS leaks 2.33 uA into
-the line at ff_hot and 5.06 uA at fs_hot. The phase margin falls under 55
-degrees at 20 pF at sf_cold and at 47 pF at every corner, so Macslew is for
-loads up to 10 pF.
+`make burst` and `make datasheet` were not rerun on the second version.
+doc/datasheet.md and doc/burst_replay.png give the first version's figures,
+and the datasheet stands open in signoff/pending.
 
 ## Use
 
@@ -156,10 +164,10 @@ make sim
 make check
 ```
 
-`make sim` runs every bench at the typical corner on the extracted blocks
-(`make sim CORNER=sf VDD=1.62 T=-40` picks another locked corner; `make gds`
-comes first, since the blocks are extracted from the drawn cells). `make check`
-runs the unit tests and then `signoff run` on each configuration in signoff/.
+`make sim` builds the GDS first and then runs every bench at the typical
+corner (`make sim CORNER=sf VDD=1.62 T=-40` picks another locked corner).
+The second version's blocks run from their schematics. `make check` runs the
+unit tests and then `signoff run` on each configuration in signoff/.
 
 ## Ports
 
@@ -170,7 +178,7 @@ runs the unit tests and then `signoff run` on each configuration in signoff/.
 | INN | input | inverting input, tied to OUT in the application |
 | OUT | output | drives up to 10 pF, floats in power-down |
 | EN | input | high enables, 1.8 V CMOS levels |
-| IBIAS | input | sinks 10 uA from an outside source, switched off inside in power-down; the source keeps at least 0.87 V (ss_cold, extracted), against the project's 0.5 V |
+| IBIAS | input | sinks 10 uA from an outside source, switched off inside in power-down; the source keeps at least 0.89 V (ss_cold, schematic), against the project's 0.5 V |
 
 ## Other targets
 
@@ -183,14 +191,14 @@ runs the unit tests and then `signoff run` on each configuration in signoff/.
 | `make crossings` | ac, slew and the missing-bias bench at the 32 crossings; writes doc/crossings.rst |
 | `make offset300` | the offset bench with 300 fixed-seed samples at tt |
 | `make pdtable` | every transistor asleep at ff_hot; writes doc/powerdown_table.rst |
-| `make gds` | the five blocks and the assembly, drawn by layout/macslew.py, under build/gds |
+| `make gds` | the first version's five blocks and assembly, drawn by layout/macslew.py from the present netlists, under build/gds |
 | `make layout` | `make gds`, then DRC, LVS, extraction and each block's own row (signoff/macslew_layout.toml) |
 | `make wires` | capacitance of the assembly's wires between blocks, from Magic, for the top cell's wire loads |
 | `make picture` | doc/layout.png from the assembly |
 | `make model` | the model bench at the five corners; parameters and settling comparison under build/model |
 | `make burst` | the burst record on the model at the five corners and on the transistors at tt; doc/burst_replay.png |
 | `make classa` | the class-A comparison, doc/classa_comparison.rst |
-| `make datasheet` | `make model`, `make burst` and `make classa`, then the datasheet's own runs (37 minutes on 2 cores in the run above) and doc/datasheet.md |
+| `make datasheet` | `make model`, `make burst` and `make classa`, then the datasheet's own runs and doc/datasheet.md |
 
 Macslew has no synthesisable logic: the enable path is transistors in the
 power-down block, so no RTL or digital flow is built. The constant-gm
@@ -199,8 +207,11 @@ are not built.
 
 ## Layout
 
-layout/macslew.py draws each block as its own cell with gdstk, reading every
-W and L from the block's SPICE file: both input pairs common-centroid with
+The second version is not drawn yet. python3 cells/macslew_boost.py types out
+cells/macslew_boost.spice, whose mirror outputs are banks of equal units.
+
+layout/macslew.py draws the first version's blocks, each as its own cell with
+gdstk, reading every W and L from the block's SPICE file: both input pairs common-centroid with
 dummies, the top sources, bottom mirror and cascodes interdigitated, the
 floating source and control pairs side by side, the output pair multi-finger,
 MIM capacitors, res_high_po with dummies, guard rings and taps, and every
