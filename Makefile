@@ -28,10 +28,11 @@ tables:
 size:
 	$(PYTHON) -m macslew.size --dev $(DEV) --gmid $(GMID) --l $(L) --id $(ID) --corner $(CORNER) --tables build/tables
 
+# every bench runs; the exit status is 1 if any missed a row
 sim: gds
-	@set -e; for bench in $(BENCHES); do \
-		$(SIGNOFF) sim $(CONFIG) $$bench --corner $(corner_name) --at vdd=$(VDD) --at temp=$(T); \
-	done
+	@status=0; for bench in $(BENCHES); do \
+		$(SIGNOFF) sim $(CONFIG) $$bench --corner $(corner_name) --at vdd=$(VDD) --at temp=$(T) || status=1; \
+	done; exit $$status
 
 # device currents and margins, schematic only because extraction renumbers the devices
 op:

@@ -719,8 +719,8 @@ Rows missed after three attempts
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each row below stands in signoff/pending with its best figure. The last
-column of each table is the figure of the committed cells in the final
-``signoff run signoff/macslew.toml`` (schematic, 2026-12-25).
+row of each table is the figure of the committed cells in the CI run of
+commit a9fafe8 (``signoff run signoff/macslew.toml``, schematic, 2026-12-25).
 
 Model against the transistors (``model_settle``, at most 15 % at tt). The
 boosted falling edge reaches about 0.5 V in 10 ns, then the output gates

@@ -243,8 +243,9 @@ Findings on the drawn version and the second-version plan
 ---------------------------------------------------------
 
 R17 to R23 concern the drawn first version and R24 to R28 the plan of the
-second version. Figures are schematic figures of the final
-``signoff run signoff/macslew.toml`` (2026-12-25) unless a run is named.
+second version. Figures are schematic figures of ``signoff run
+signoff/macslew.toml`` in the CI run of commit a9fafe8 (2026-12-25) unless a
+run is named.
 
 .. list-table::
    :header-rows: 1
@@ -297,7 +298,10 @@ second version. Figures are schematic figures of the final
      - ``make sim`` failed on a fresh clone for want of the GDS.
      - Moderate
      - ``make sim`` builds the GDS first.
-     - ``make sim`` run once on the final tree (see the README).
+     - ``make sim`` in the working checkout: it built the GDS and ran all 13
+       benches at tt in 5 min 18 s, and exits with 1 because two rows miss
+       at tt (the phase margin with the boost held partway on and the
+       offset stretch row). The two commands were not run on a fresh clone.
    * - R24
      - A lower output current at the same widths takes the DC gain.
      - Serious

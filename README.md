@@ -52,7 +52,7 @@ late bias source leaves the output pair off.
 ## Results
 
 The figures are from `signoff run signoff/macslew.toml` on the second
-version (the CI run named at the end of this section). Every block of the second version is simulated from its
+version (the CI run named below the tables). Every block of the second version is simulated from its
 schematic, with the top cell's estimated wire loads, because each changed
 block lost its layout key: every figure is a **schematic** figure. The last
 line of that run is SIGNOFF OPEN, not a sign-off: every item that fails
@@ -103,7 +103,9 @@ The project's own rows, in the same run:
 | Phase margin at 0.6 V, each of 30 mismatch samples | at least 55 deg | 66.50 deg | sf_cold, sample 19 |
 | DC gain at 0.2 V, each of 30 mismatch samples | at least 66 dB | 68.79 dB | fs_hot, sample 19 |
 
-In the same run the planted faults were caught: both Miller capacitors on PG
+The run is `.ci/run` on a clean clone of main at commit a9fafe8, with an
+empty HOME and a copy of ../shared beside it (2026-12-25, 517 s for the
+whole CI run, 244 unit tests passed). In the same run the planted faults were caught: both Miller capacitors on PG
 by the phase margin row, the bias block wired past the bias input switch by
 the power-down row, and the boost's sense inputs swapped by the boost block's
 rising current row. The fourth, the class-AB stack's sink on the cascode line,
@@ -148,8 +150,22 @@ quiescent levels, and the output stalls and moves back up by up to 150 mV
 before it settles; the model does not show that recovery. The design notes
 record the attempts. `make model` runs as before at the five corners.
 
+`make classa` runs two class-A Miller amplifiers built on Macslew's own
+bias block and input stage, with one LVT NMOS common-source output on a PMOS
+source, through the same slew, ac and supply benches at the five corners
+(Class-A comparison, every figure schematic). Its search of output
+sizings first meets every locked row with 13 source units, 36 um of MIM and a
+13 um nulling resistor at 275.3 uA, about Macslew's 273.6 uA. There its
+slower edge is 8.1 V/us at ss_cold, against Macslew's 40.7 V/us, so at equal
+current Macslew's slower edge is five times the class-A amplifier's. The two
+committed class-A cells (239 and 257 uA at tt) were sized on the first
+version's bias block and miss the rising slew row, so the figure of merit in
+the comparison's table (3365 (V/us)pF/mA for Macslew, 278 and 320 for the
+class-A cells) is not at equal current. The least-current cell is not yet
+brought to the search's sizes, and stands open in signoff/pending.
+
 `make burst` and `make datasheet` were not rerun on the second version.
-doc/datasheet.md and doc/burst_replay.png give the first version's figures,
+The datasheet and the burst replay plot give the first version's figures,
 and the datasheet stands open in signoff/pending.
 
 ## Use
@@ -166,7 +182,9 @@ make check
 
 `make sim` builds the GDS first and then runs every bench at the typical
 corner (`make sim CORNER=sf VDD=1.62 T=-40` picks another locked corner).
-The second version's blocks run from their schematics. `make check` runs the
+The second version's blocks run from their schematics. It exits with 1
+while any bench misses a row, which at tt is the phase margin with the boost
+held partway on and the offset stretch row. `make check` runs the
 unit tests and then `signoff run` on each configuration in signoff/.
 
 ## Ports
