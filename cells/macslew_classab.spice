@@ -3,12 +3,12 @@
 * floating current source
 XMP1 XA VFP PA PA sky130_fd_pr__pfet_01v8_lvt W=43 L=0.35 ad=12.47 as=12.47 pd=86.58 ps=86.58 $ copy of XMP2, well on its source like it
 XMN1 PA VFN XA VSS sky130_fd_pr__nfet_01v8_lvt W=2.9 L=0.5 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ copy of XMN2
-XMS1 XA ENI NA VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ series switch, opens in power-down, 2 to 16 mV when on
+XMS1 XA ENI NA VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ series switch, opens in power-down, 1.5 to 10 mV when on
 
 * floating class-ab control
 XMP2 XG VFP PG PG sky130_fd_pr__pfet_01v8_lvt W=43 L=0.35 ad=12.47 as=12.47 pd=86.58 ps=86.58 $ short, wide and in its own well for a low vsg, at 0.72 of the first version's width for the 32.5 uA branch
-XMN2 PG VFN XG VSS sky130_fd_pr__nfet_01v8_lvt W=2.9 L=0.5 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ density of XMN4, most of the branch current while the nmos pair conducts
-XMS2 XG ENI NG VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ series switch, opens in power-down, 2 to 12 mV when on
+XMN2 PG VFN XG VSS sky130_fd_pr__nfet_01v8_lvt W=2.9 L=0.5 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ density of XMN4, 12 to 23 uA of the branch
+XMS2 XG ENI NG VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ series switch, opens in power-down, 1.5 to 8 mV when on
 
 * vfp stack
 XMP3 YP YP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2.0 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA, width sets the output pmos quiescent current

@@ -715,6 +715,18 @@ power-down. After 100 us the supply bench at ff_hot still saw 42.7 nA of
 load current and withheld the figure, so the row had no value. The bench now
 sleeps 300 us, and reads 0.177 uA at ff_hot.
 
+Device comments of the second version
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make op`` on the final cells (schematic, five corners, 0.2 V, 0.9 V and
+VDD-0.2 V) gives an output quiescent current of 37 to 124 uA (97.8 uA at tt
+and 0.9 V), stack currents of 4.1 to 5.0 uA, at least 0.107 V across the VFP
+sink (sf_cold), 1.5 to 9.5 mV across the class-AB switches, at least 6.6 uA
+in the bottom mirror during the fall, 7.5 to 23.8 uA of precharge and a
+one-shot of 90 to 247 ns. The comments on the two switches and on the
+floating control NMOS were corrected to these ranges. The boost's devices are
+not probed by ``make op``; their comments rest on the block bench.
+
 Rows missed after three attempts
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -765,6 +777,12 @@ zero's doublet. The model slews and settles without that recovery.
      - Attempt 4 on the final cells
      -
      - 32.4 %
+
+At the other corners the model bench gives 22.3 % at ss_cold, 26.7 % at
+sf_cold, 15.3 % at fs_hot and 39.5 % at ff_hot (``signoff sim`` of the model
+bench, schematic). The first run at sf_cold failed: ngspice printed a
+convergence note in the middle of an echoed line of the boost sweep, which
+the bench cannot read. The boost deck now writes its two sweeps to files.
 
 Phase margin with the boost held partway on (``phase_margin_boost``, at least
 45 deg at sf_cold and ff_hot). A DC source of 0.25 V in series with the

@@ -341,9 +341,9 @@ run is named.
      - The reenable bench above, and ``wake`` (0.305 us at ss_cold).
 
 The lesser points of the review: the dead zone on the 10 mV common-mode
-sweep and over mismatch was run on the block bench only at 0.9 V (30
-samples give 20 to 166 mV rising and 25 to 308 mV falling over the corners),
-so it stands open as boost_dead_zone. The unity-gain frequency at 0.2 V with
+sweep was not run, and over 30 mismatch samples at 0.9 V the block bench
+gives down to 20 mV rising and 25 mV falling against 60 mV (86 to 157 mV
+without mismatch), so it stands open as boost_dead_zone. The unity-gain frequency at 0.2 V with
 the PMOS pair alone is 5.4 MHz at ss_cold (ac bench). The bottom mirror was
 rescaled to 33/0.75 at the output NMOS's density, and V(NA) - V(NG) lies
 between -52 and 32 mV over the grid at the five corners (ac bench, nominal).

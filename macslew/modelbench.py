@@ -33,6 +33,7 @@ MIN_ZONE_SAMPLES = 10
 PM_CEILING = 89.0
 WAKE_LEVEL = 0.9
 RAMP = {"rise": (1.4, 0.4, 1.6), "fall": (0.4, 1.4, 0.2)}
+BOOST_LEVELS = ("1.4", "0.4")
 RAMP_START = 50e-9
 RAMP_LENGTH = 24e-9
 T_OFF_CEILING = 100e-9
@@ -247,6 +248,18 @@ def fit_wake_charge(t, ven, supply, outputs, iq, cl):
     return (drawn - quiescent - loads) / len(outputs)
 
 
+def boost_sweeps(workdir):
+    # the two sweeps of the boost deck, as (error, into pg, into ng) rows
+    records = []
+    for level in BOOST_LEVELS:
+        wave = measure.read_wave(workdir / f"boost_sweep_{level}.txt")
+        for name in ("error", "ipg", "ing"):
+            if name not in wave:
+                raise BenchError(f"boost_sweep_{level}.txt: no column {name}")
+        records += list(zip(wave["error"], wave["ipg"], wave["ing"]))
+    return records
+
+
 def fit_boost(records):
     # boost into each gate against the error, positive where it pulls the
     # gates down for a rising output; the mean of the two gates
@@ -347,7 +360,7 @@ def run_bench():
     if len(ac) != len(grid) or len(op) != len(grid):
         raise BenchError(f"ac.sp: {len(ac)} ac and {len(op)} op results for {len(grid)} common modes")
     simulate(_write_deck("step.sp", env, workdir), workdir)
-    boost_text = simulate(_write_deck("boost.sp", env, workdir), workdir)
+    simulate(_write_deck("boost.sp", env, workdir), workdir)
     comp_text = simulate(_write_deck("comp.sp", env, workdir), workdir)
     noise = _records(simulate(_write_deck("noise.sp", env, workdir), workdir), "noise", 1, "noise.sp")
     sleep = _records(simulate(_write_deck("wake.sp", env, workdir), workdir), "sleep", 1, "wake.sp")
@@ -365,7 +378,7 @@ def run_bench():
     wake = measure.read_wave(workdir / "wake.txt")
     outputs = [wake[name] for name in ("v(out_low)", "v(out_high)")]
     params["cl_pf"] = LOAD_PF
-    params["boost_ua"] = fit_boost(_records(boost_text, "boost", 3, "boost.sp"))
+    params["boost_ua"] = fit_boost(boost_sweeps(workdir))
     params["cc_pf"] = cc_pf
     ramp = measure.read_wave(workdir / "boost_ramp.txt")
     # both ramps read in the model's sign: positive pulls the gates down

@@ -44,35 +44,31 @@ let gate_fall = v(vdd) - 0.3
 set pg_rise = "$&gate_rise"
 set pg_fall = "$&gate_fall"
 destroy all
-foreach level 1.4 0.4
-  alter vinp dc = $level
-  if $level > 1
-    alter vpg dc = $pg_rise
-    alter vng dc = 0.35
-  else
-    alter vpg dc = $pg_fall
-    alter vng dc = 1.0
-  end
-  dc vinn 0.4 1.4 0.01
-  let error = $level - v(inn)
-  let ipg = -i(vpg)*1e6
-  let ing = -i(vng)*1e6
-  let count = length(error)
-  let k = 0
-  while k < count
-    let e = error[k]
-    let p = ipg[k]
-    let n = ing[k]
-    echo "boost $&e $&p $&n"
-    let k = k + 1
-  end
-  destroy all
-end
+set wr_singlescale
+set wr_vecnames
+
+alter vinp dc = 1.4
+alter vpg dc = $pg_rise
+alter vng dc = 0.35
+dc vinn 0.4 1.4 0.01
+let error = 1.4 - v(inn)
+let ipg = -i(vpg)*1e6
+let ing = -i(vng)*1e6
+wrdata boost_sweep_1.4.txt error ipg ing
+destroy all
+
+alter vinp dc = 0.4
+alter vpg dc = $pg_fall
+alter vng dc = 1.0
+dc vinn 0.4 1.4 0.01
+let error = 0.4 - v(inn)
+let ipg = -i(vpg)*1e6
+let ing = -i(vng)*1e6
+wrdata boost_sweep_0.4.txt error ipg ing
+destroy all
 
 save i(vpgr) i(vpgf)
 tran 0.05n 200n
-set wr_singlescale
-set wr_vecnames
 wrdata boost_ramp.txt i(vpgr) i(vpgf)
 .endc
 

@@ -11,10 +11,10 @@ transistors between PG and NG) drives the common-source output pair, and a
 copy of the same two transistors in the other summing branch acts as a
 floating current source. A slew boost senses INP - INN with a class-A NMOS
 pair for rising outputs and a PMOS pair for falling ones. Inside a dead zone
-of about 60 to 200 mV it is off; beyond it, it pulls equal currents out of
+of about 90 to 160 mV (at 0.9 V) it is off; beyond it, it pulls equal currents out of
 PG and NG (or pushes them in) through one mirror for each direction, so the
 class-AB output delivers CL dV/dt on both edges from an idle current of about
-95 uA. Enable-driven clamps put every bias line and both output gates at a
+98 uA at tt. Enable-driven clamps put every bias line and both output gates at a
 rail in power-down. A one-shot boosts the input tails' and top sources' bias
 lines for about 100 to 250 ns on wake-up, while the cascode generators, the
 class-AB stacks and the slew boost hang on unboosted lines, and the boost is
@@ -52,8 +52,8 @@ late bias source leaves the output pair off.
 ## Results
 
 The figures are from `signoff run signoff/macslew.toml` on the second
-version (the CI run named below the tables). Every block of the second version is simulated from its
-schematic, with the top cell's estimated wire loads, because each changed
+version (the CI run named below the tables). Every block of the second
+version is simulated from its schematic, with the top cell's estimated wire loads, because each changed
 block lost its layout key: every figure is a **schematic** figure. The last
 line of that run is SIGNOFF OPEN, not a sign-off: every item that fails
 stands in signoff/pending (below). Where a row runs over the common-mode
@@ -111,9 +111,9 @@ the power-down row, and the boost's sense inputs swapped by the boost block's
 rising current row. The fourth, the class-AB stack's sink on the cascode line,
 moves the model row, which is missed without it too, so it stands open.
 
-`signoff run signoff/macslew_layout.toml` in the same CI run draws the input,
-class-AB and compensation blocks from their second-version netlists and finds
-them clean in DRC and matching in LVS, and the dropped via in the input stage
+`signoff run signoff/macslew_layout.toml` in the same CI run checks the input,
+class-AB and compensation blocks as layout/macslew.py draws them from their
+second-version netlists, and finds them clean in DRC and matching in LVS, and the dropped via in the input stage
 is caught by LVS. Its block rows still hold the first version's values, so
 the class-AB and compensation rows miss, and the bias and power-down blocks
 are not drawn again. Its last line is SIGNOFF OPEN.
@@ -124,14 +124,14 @@ signoff/pending, which CI prints, lists every item not met with its reason:
 the layout of the second version, the model row, the phase margin with the
 boost held partway on, the rising turn-off charge at ff_hot, the block rows
 of the layout configuration, the class-AB sink fault, the boost's range and
-dead zone, and the datasheet. The design notes record the attempts at each
+dead zone, the least-current class-A cell, the crossings and the datasheet. The design notes record the attempts at each
 missed row. The offset stretch row, at 4.03 mV against 4 mV, gates nothing
 and is printed as missed.
 
 The boost covers rising steps that end above about 0.8 V and falling steps
-that end below about VDD-0.8 V, which includes the 0.4 V to 1.4 V step and
-every step of the small-step bench. Steps wholly inside the other part of
-the range slew on the input tails alone.
+that end below about VDD-0.8 V, which includes the 0.4 V to 1.4 V step.
+Steps wholly inside the other part of the range slew on the input tails
+alone.
 
 ## Model, burst replay, class-A comparison and datasheet
 
@@ -164,9 +164,10 @@ the comparison's table (3365 (V/us)pF/mA for Macslew, 278 and 320 for the
 class-A cells) is not at equal current. The least-current cell is not yet
 brought to the search's sizes, and stands open in signoff/pending.
 
-`make burst` and `make datasheet` were not rerun on the second version.
-The datasheet and the burst replay plot give the first version's figures,
-and the datasheet stands open in signoff/pending.
+`make burst`, `make datasheet` and `make crossings` were not rerun on the
+second version.
+The datasheet, the burst replay plot and the crossings document give the
+first version's figures, and stand open in signoff/pending.
 
 ## Use
 
