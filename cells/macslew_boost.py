@@ -40,7 +40,7 @@ def netlist():
     lines += [
         mos("XMI1", "ENBB", "ENB", "VSS", "VSS", "nfet_01v8", 0.42, 0.15, "minimum inverter"),
         mos("XMI2", "ENBB", "ENB", "VDD", "VDD", "pfet_01v8", 0.84, 0.15, "minimum inverter"),
-        mos("XMS1", "VDDB", "ENBB", "VDD", "VDD", "pfet_01v8", 8, 0.15, "svt switch, keeps the lvt loads off the supply while asleep, under 10 mV at full boost"),
+        mos("XMS1", "VDDB", "ENBB", "VDD", "VDD", "pfet_01v8", 8, 0.15, "svt switch, keeps the lvt loads off the supply while asleep"),
     ]
     lines.append("")
 

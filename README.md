@@ -11,10 +11,10 @@ transistors between PG and NG) drives the common-source output pair, and a
 copy of the same two transistors in the other summing branch acts as a
 floating current source. A slew boost senses INP - INN with a class-A NMOS
 pair for rising outputs and a PMOS pair for falling ones. Inside a dead zone
-of about 90 to 160 mV (at 0.9 V) it is off; beyond it, it pulls equal currents out of
+of about 90 to 160 mV (block bench at 0.9 V, schematic) it is off; beyond it, it pulls equal currents out of
 PG and NG (or pushes them in) through one mirror for each direction, so the
 class-AB output delivers CL dV/dt on both edges from an idle current of about
-98 uA at tt. Enable-driven clamps put every bias line and both output gates at a
+98 uA at tt (make op, schematic). Enable-driven clamps put every bias line and both output gates at a
 rail in power-down. A one-shot boosts the input tails' and top sources' bias
 lines for about 100 to 250 ns on wake-up, while the cascode generators, the
 class-AB stacks and the slew boost hang on unboosted lines, and the boost is
