@@ -22,19 +22,8 @@ XDUT vdd 0 enb inp inn vbn2 vbp2 pg ng bn bp macslew_boost
 .control
 set num_threads=1
 
-* rest, inp = inn over the common-mode range
-op
-let top = v(vdd) - 0.2
-dc VINN 0.2 $&top 0.01
-let rest_pg_na = 1e9*vecmax(abs(i(VPG)))
-let rest_ng_na = 1e9*vecmax(abs(i(VNG)))
-let idd_ua = 1e6*vecmax(-i(VDD))
-echo "rest_pg_na = $&rest_pg_na"
-echo "rest_ng_na = $&rest_ng_na"
-echo "idd_ua = $&idd_ua"
-
-* error sweep at the common mode; positive current is sourced into the gate
-alter VINN dc=0.9
+* error sweep at the common mode vicm, before any source is altered;
+* positive current is sourced into the gate
 dc VERR -0.7 0.7 0.002
 let sink_pg = -i(VPG)
 let source_pg = i(VPG)
@@ -48,6 +37,17 @@ let gm_max_us = 1e6*max(vecmax(gm_pg), vecmax(gm_ng))
 echo "vdz_rise_mv = $&vdz_rise_mv"
 echo "vdz_fall_mv = $&vdz_fall_mv"
 echo "gm_max_us = $&gm_max_us"
+
+* rest, inp = inn over the common-mode range
+op
+let top = v(vdd) - 0.2
+dc VINN 0.2 $&top 0.01
+let rest_pg_na = 1e9*vecmax(abs(i(VPG)))
+let rest_ng_na = 1e9*vecmax(abs(i(VNG)))
+let idd_ua = 1e6*vecmax(-i(VDD))
+echo "rest_pg_na = $&rest_pg_na"
+echo "rest_ng_na = $&rest_ng_na"
+echo "idd_ua = $&idd_ua"
 
 * boost at a 1 V error, rising from 0.4 V and falling from 1.4 V
 alter VINN dc=0.4

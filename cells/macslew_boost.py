@@ -11,6 +11,7 @@ SINK_BLEED = 5
 SOURCE_BLEED = 3
 SINK_GAIN = 17
 SOURCE_GAIN = 19
+RECT_L = 0.75  # l = 1 left 185 fC after turn-off at ff_hot, l = 0.5 drew 11.8 uA standing there
 
 
 def mos(name, drain, gate, source, bulk, model, width, length, note):
@@ -56,10 +57,10 @@ def netlist():
         mos("XMP1", "DB", "DB", "VDDB", "VDDB", "pfet_01v8_lvt", 2, 1, "lvt load for drain headroom at 1.4 V, l = 1 so its copy holds at a low vsd"),
         mos("XMP2", "RP", "DB", "VDDB", "VDDB", "pfet_01v8_lvt", 2, 1, "inn side against the inp side at the rectifier"),
         mos("XMN4", "DB", "VBN2", "VSS", "VSS", "nfet_01v8", 0.42, 8, "0.1 uA keeps the load on while its side is off, so it turns back fast"),
-        mos("XMN14", "RP", "VBN2", "VSS", "VSS", "nfet_01v8", 0.42, 8, "0.1 uA keeps the rectifier just on, so it turns on without slewing its gate"),
-        mos("XMP4", "RP", "RP", "VDDB", "VDDB", "pfet_01v8_lvt", 0.5, 1, "rectifier, l = 1 against leakage at fs_hot"),
+        mos("XMN14", "RP", "VBN2", "VSS", "VSS", "nfet_01v8", 0.42, 16, "0.05 uA keeps the rectifier just on, so it turns on without slewing its gate; its copies carry six times it into the bleed at rest"),
+        mos("XMP4", "RP", "RP", "VDDB", "VDDB", "pfet_01v8_lvt", 0.5, RECT_L, "rectifier, l = 0.75 turns off fast enough and keeps the copies' leakage at fs_hot and ff_hot in the bleed"),
     ]
-    lines += bank("XMP5", "BN", "RP", "VDDB", "VDDB", "pfet_01v8_lvt", 0.5, 1, 6, "gain of 6 into bn")
+    lines += bank("XMP5", "BN", "RP", "VDDB", "VDDB", "pfet_01v8_lvt", 0.5, RECT_L, 6, "gain of 6 into bn")
     lines += bank("XMN5", "BN", "VBN2", "VSS", "VSS", "nfet_01v8", 0.9, 2, SINK_BLEED, f"{SINK_BLEED} uA bleed, sets the dead zone and takes the lvt copies' leakage")
     lines.append("")
 

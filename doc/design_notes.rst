@@ -727,18 +727,98 @@ one-shot of 90 to 247 ns. The comments on the two switches and on the
 floating control NMOS were corrected to these ranges. The boost's devices are
 not probed by ``make op``; their comments rest on the block bench.
 
+Rising turn-off charge: shorter rectifier
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rising side turned off slowest at ff_hot: the LVT PMOS rectifier RP and
+its six copies, at L = 1, hold about 35 fF, which the pair's differential
+current alone lifts back to VDDB after the error crosses zero. Each change
+was run with ``signoff sim`` of the block bench at the five corners, the
+slew bench at the five corners, the small-step bench and the held-boost ac
+bench at sf_cold and ff_hot (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rectifier and copies
+     - Keep-alive on RP
+     - Charge after turn-off, ff_hot
+     - Standing current, ff_hot
+     - Rising slew, ss_cold
+   * - L = 1 (before)
+     - 0.1 uA
+     - 185.3 fC
+     - 9.43 uA
+     - 40.71 V/us
+   * - L = 0.5
+     - 0.1 uA
+     - 160.2 fC
+     - 11.79 uA, with 51.8 mV of small-step overshoot at ff_hot
+     - 41.62 V/us
+   * - L = 0.75
+     - 0.1 uA
+     - 149.7 fC
+     - 10.01 uA
+     - 41.93 V/us
+   * - L = 0.75 (kept)
+     - 0.05 uA
+     - 133.6 fC
+     - 9.64 uA
+     - 41.00 V/us
+
+At L = 0.5 the copies' drain-induced barrier lowering lets them carry
+several times the keep-alive into the bleed at ff_hot, which is standing
+current. Halving the rectifier's keep-alive removes most of what L = 0.75
+still drew. The small-step overshoot at ff_hot went from 48.5 mV to 38.9 mV
+with the kept change.
+
+Dead zone over the common mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The block bench reads the dead zone at 0.9 V only. The boost_zone bench
+sweeps the error at every 10 mV of common mode from 0.2 V to VDD-0.2 V,
+with INP held between the rails, and ``python3 -m macslew.measure zone``
+reads the least error at which 1 uA leaves or enters PG. A first form swept
+the common mode and the error in one nested DC sweep and took over ten
+minutes for one corner, stepping gmin at the points where INP left the
+rails; a loop of one error sweep per common mode, with INP kept between the
+rails and 4 mV error steps, runs the five corners in about eight minutes
+(``signoff sim signoff/macslew.toml boost_zone``, schematic, five corners,
+on the kept cells):
+
+* the least dead zone is 86.1 mV rising (ff_hot) and 96.1 mV falling
+  (ff_hot), so no common mode brings it under 60 mV;
+* the rising side's dead zone is 200 mV or less from 0.33 V (ff_hot) to
+  0.46 V (ss_cold) upwards, and the falling side's up to 1.05 V (ss_cold,
+  sf_cold) to 1.78 V (ff_hot); each side widens to 310 to 445 mV towards
+  the rail its pair cannot follow.
+
+The two range rows (at most 0.2 V from the rail) miss by 0.26 V rising and
+0.37 V falling: a single NMOS pair for rising outputs and a single PMOS pair
+for falling ones cannot see steps near the rail they face. The
+specification's plan of sense pairs summed before one mirror a side needs a
+second pair on each side, and with it a tail of its own inside the 10 uA
+standing budget; that is not built.
+
 Rows missed after three attempts
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each row below stands in signoff/pending with its best figure. The last
-row of each table is the figure of the committed cells in the CI run of
-commit a9fafe8 (``signoff run signoff/macslew.toml``, schematic, 2026-12-25).
+Each row below stands in signoff/pending with its best figure. The
+"committed" row of each table gives the kept cells' figure in
+``signoff run signoff/macslew.toml`` on the working checkout of this
+change (schematic, 2026-12-26).
 
 Model against the transistors (``model_settle``, at most 15 % at tt). The
-boosted falling edge reaches about 0.5 V in 10 ns, then the output gates
-swing past their quiescent levels, the output stalls or moves back up by up
-to 150 mV, and it settles from there with the slow tail of the nulling
-zero's doublet. The model slews and settles without that recovery.
+boosted slew ends where the error falls back into the dead zone, about
+0.1 V from the final value; the boost's current through the 3 kohm nulling
+resistor has held each output gate about I x Rz past the Miller capacitor's
+side, so the gates recoil when it stops and the output stalls (rising) or
+moves back by up to 300 mV (falling). The rest is the loop's own linear
+settling: 20 mV steps on the follow bench's deck at tt settle to 1 % of
+the step in 60 ns at 1.4 V and 131 ns at 0.4 V, the time constant of the
+unity-gain frequency there (about 13 and 30 ns). The model slews and
+settles without the recoil, and its 1 mV settling time moves by tens of
+per cent with the fitted turn-off delay.
 
 .. list-table::
    :header-rows: 1
@@ -773,24 +853,53 @@ zero's doublet. The model slews and settles without that recovery.
      - 5.8 %, but the rising slew fell to 37.3 V/us at ss_cold, the
        overshoot rose to 62.8 mV at ff_hot and the phase margin with the
        boost partway on to 6.9 deg, so the circuit change was not kept
-   * - committed
-     - Attempt 4 on the final cells
-     -
+   * - 6
+     - In the circuit, the boost's outputs moved from PG and NG to the
+       Miller capacitors' side of the nulling resistors, so that no boost
+       current crosses Rz
      - 32.4 %
+     - the follow bench settled in 161.9 ns at tt (against 200.4 ns), but
+       the phase margin with the boost held partway on fell to -38.2 deg,
+       the overshoot rose to 217.7 mV and the ringing to 24.1 mV, because
+       the boost's current then reaches the output through Cc ahead of the
+       output stage; not kept, the model bench not run
+   * - 7
+     - In the model, on the kept cells (52.1 % as fitted): the turn-off
+       delay set by hand from 0 to 12 ns in place of the fitted 4.5 and
+       4.1 ns
+     - 52.1 %
+     - rising -4.8 % and falling -20.8 % at 0 ns, 9.5 % and -20.0 % at
+       8 ns, 41.3 % and -0.8 % at 12 ns; no delay meets both edges
+   * - 8
+     - In the model, an output stage whose current grows as the sinh of its
+       drive (a class-AB pair), v_ab from 0.03 V to 1.5 V output-referred
+     - 52.1 %
+     - 35.2 % and -10.5 % at 0.03 V, 11.9 % and -14.9 % at 0.5 V only,
+       0.1 % and -20.0 % at 0.8 V; the output devices' quiescent
+       transconductance gives about 0.07 V, where the error is 31 %, so a
+       v_ab of 0.5 V would be a fit to the row and was not kept
+   * - committed
+     - The rectifier change above, model as in attempt 4
+     -
+     - 52.1 % (rising 39.0 ns against 81.5 ns, falling 136.1 ns against
+       200.5 ns)
 
-At the other corners the model bench gives 22.3 % at ss_cold, 26.7 % at
-sf_cold, 15.3 % at fs_hot and 39.5 % at ff_hot (``signoff sim`` of the model
-bench, schematic). The first run at sf_cold failed: ngspice printed a
-convergence note in the middle of an echoed line of the boost sweep, which
-the bench cannot read. The boost deck now writes its two sweeps to files.
+Attempts 7 and 8 ran the model on the follow bench's record of the kept
+cells at tt (``signoff sim signoff/macslew.toml model --corner tt
+--schematic``) with the fitted parameters changed in a scratch script, not
+in macslew/model.py.
 
 Phase margin with the boost held partway on (``phase_margin_boost``, at least
 45 deg at sf_cold and ff_hot). A DC source of 0.25 V in series with the
-boost's INP leaves the boost's own error at 85 to 200 mV, inside its soft rise, while the
-input stage takes up its standing current 100 to 130 mV off balance, with
-its own gain reduced. The loop's unity-gain frequency then doubles to 20 to
-36 MHz and meets the output pole. The transient rows do not show it: the
-steps of 60 to 600 mV ring by at most 0.46 mV after 100 ns.
+boost's INP leaves the boost's own error at 85 to 200 mV, inside its soft
+rise, while the input stage takes up its standing current 100 to 130 mV off
+balance, with its own gain reduced. The loop's unity-gain frequency then
+doubles to 20 to 36 MHz. At sf_cold, 0.4 V and -0.25 V the falling boost's
+mirror diode carries 0.82 uA for 13.6 uA into each gate (an operating point
+of the held bench), so the mirror's gate line, 38 units of 1/0.25, has a
+pole near 40 MHz, and the boost's own transconductance is about 0.76 mS
+against the input stage's 0.3 mS. The transient rows do not show it: the
+steps of 60 to 600 mV ring by at most 0.47 mV after 100 ns.
 
 .. list-table::
    :header-rows: 1
@@ -813,14 +922,31 @@ steps of 60 to 600 mV ring by at most 0.46 mV after 100 ns.
      - Output mirror gains 17 and 16 down to 12 and 11
      - 23.2 deg
      - 38.5 deg, with 28.8 V/us at ss_cold
+   * - 4
+     - Falling mirror gain 19 down to 10
+     - 14.3 deg
+     - 41.3 deg on the falling side (sf_cold, 0.5 V), the rising side
+       unchanged at 28.7 deg (ff_hot, 1.1 V); the falling slew fell to
+       21.2 V/us at fs_hot, because the falling edge then no longer passes
+       20 % of its step before the gates recoil
+   * - 5
+     - Output mirror units 0.5/0.25 and 1/0.25 shrunk to 0.42/0.15 and
+       0.6/0.15, for a faster mirror gate line
+     - 14.3 deg
+     - 26.8 deg, with 188 nA of rest current into NG at ff_hot, 32.3 V/us
+       rising at ss_cold and 64.6 mV of small-step overshoot at ff_hot
+   * - 6
+     - Boost outputs on the Miller capacitors' side of Rz (model attempt 6)
+     - 14.3 deg
+     - -38.2 deg
    * - committed
-     - Falling bleed 3 uA and gain 19, for the mismatch
+     - Falling gain 19, mirror units as before
      -
      - 14.3 deg
 
 Charge after turn-off, rising (``boost_charge_rise``, at most 175 fC at
 ss_cold and ff_hot, the error ramped through zero at 50 V/us on the block
-bench).
+bench). The row was missed after three attempts and is met by the fourth.
 
 .. list-table::
    :header-rows: 1
@@ -841,8 +967,8 @@ bench).
      - Gains 12 and 11
      - 185.3 fC
      - 116.1 fC, with 28.8 V/us at ss_cold
-   * - committed
-     - Gain 17
-     -
-     - 185.3 fC, with the amplifier's overshoot at most 22.9 mV on the 1 V
-       step and 48.5 mV on the small steps
+   * - 4 (kept)
+     - Gain 17, rectifier and copies at L = 0.75, its keep-alive 0.05 uA
+       (above)
+     - 185.3 fC
+     - 133.6 fC, with 41.0 V/us at ss_cold

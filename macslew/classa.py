@@ -561,8 +561,8 @@ def findings(designs, corners, limits, chosen, overhead_ua):
 
     if not at_equal:
         sentences.append(
-            f"This Macslew draws {iq_macslew:.0f} uA at {reference}, so the equal-current design, sized for "
-            f"about 300 uA, is {100 * iq_equal / iq_macslew:.0f} % of it and the two are not at equal current. "
+            f"This Macslew draws {iq_macslew:.0f} uA at {reference}, so the equal-current design "
+            f"is {100 * iq_equal / iq_macslew:.0f} % of it and the two are not at equal current. "
             f"The class-A figure of merit is not a constant either, because about {overhead_ua:.0f} uA of bias "
             "block and input stage is spent before the output source carries any current, so it rises with the "
             "current. The claim can be judged only once Macslew and the equal-current design draw the same "
@@ -580,11 +580,11 @@ def findings(designs, corners, limits, chosen, overhead_ua):
     return " ".join(sentences)
 
 
-def fixed_overhead(designs, unit_width):
+def fixed_overhead(designs, unit_width, folder="cells"):
     # supply current at no output source, from the two class-A cells' units and currents
     points = []
     for design in designs[1:]:
-        units = cell_sizes(read_cell(design["cell"]), unit_width)["units"]
+        units = cell_sizes(read_cell(design["cell"], folder), unit_width)["units"]
         points.append((units, design["corners"][REFERENCE_CORNER]["iq_ua"]))
     (units_a, iq_a), (units_b, iq_b) = points
     if math.isclose(units_a, units_b):
@@ -626,8 +626,9 @@ def render(designs, corners, grid, limits, tried, chosen, sources, date):
     lines += list_table(["Design", "Cell", "Output source", "Output NMOS (W/L, um)", "Cc (MIM, W x L)",
                          "Rz (res_high_po, W x L)"], rows)
     lines += [
-        "The equal-current design is sized for the quiescent current of Macslew's second version (about",
-        "300 uA at tt), and the script reads Macslew's own figure from its supply run. The",
+        "The equal-current design's output source is set between two sizings of the search to the",
+        "quiescent current of Macslew's second version at tt, and the script reads Macslew's own figure",
+        "from its supply run and says below whether the two are within 5 % of each other. The",
         "least-current design is the cheapest sizing of the search below that meets every locked row. On",
         "the rising edge the class-A output charges the load and the Miller capacitor from its source",
         "alone, so the source current sets the slower edge.",

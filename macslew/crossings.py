@@ -93,7 +93,38 @@ def misses(value, limit):
     return (low is not None and value < low) or (high is not None and value > high)
 
 
-def render(corners, table, limits, run):
+def others(values, limits):
+    # the rows outside ROWS that the same benches judge: for each, its least and
+    # greatest value over every crossing and grid point, and where each was seen
+    found = {}
+    for row, corner, condition, value in values:
+        if row in ROWS:
+            continue
+        if row not in limits:
+            raise CrossingError(f"row {row} has no limit")
+        where = f"{corner} {condition}".strip()
+        low, high = found.get(row, ((value, where), (value, where)))
+        found[row] = (min(low, (value, where), key=lambda item: item[0]),
+                      max(high, (value, where), key=lambda item: item[0]))
+    lines, missed = [], []
+    for row in sorted(found):
+        (least, least_at), (most, most_at) = found[row]
+        low, high = limits[row]
+        bounds = " and ".join(text for text in (None if low is None else f"at least {low:g}",
+                                                None if high is None else f"at most {high:g}") if text)
+        ends = []
+        if low is not None:
+            ends.append((least, least_at, least < low))
+        if high is not None:
+            ends.append((most, most_at, most > high))
+        said = ", ".join(f"{value:.4g} at {at}" + (" missed" if miss else "") for value, at, miss in ends)
+        if any(miss for _, _, miss in ends):
+            missed.append(row)
+        lines.append(f"- {row} ({bounds}): {said}")
+    return lines, missed
+
+
+def render(corners, table, limits, run, other_lines=None):
     header = ["Crossing", "Process", "VDD", "Temp", "Passives"] + ROWS
     lines = [
         "Corner crossings",
@@ -129,6 +160,9 @@ def render(corners, table, limits, run):
         lines += ["Missed at the crossings:", ""] + [f"- {item}" for item in missed] + [""]
     else:
         lines += ["Every row shown holds its limit at every crossing.", ""]
+    if other_lines:
+        lines += ["The project's own rows that the same benches judge, with the worst",
+                  "value over the crossings at each limit:", ""] + other_lines + [""]
     return "\n".join(lines), missed
 
 
@@ -151,19 +185,23 @@ def main(argv=None):
                "--samples", "0", "-j", args.jobs, "--out", str(out)]
     if not args.no_run:
         result = subprocess.run(command)
-        if result.returncode != 0:
+        # signoff sim exits 1 when a row misses its limit; the rows are read from the values below
+        if result.returncode not in (0, 1):
             print(f"crossings: signoff sim exited {result.returncode}", file=sys.stderr)
             return 1
 
     try:
         limits = directions(args.limits, args.config)
-        table = worst(read_values(out / "spec" / "values.csv"), limits)
-        text, missed = render(corners, table, limits, f"``signoff sim`` of the {', '.join(BENCHES)} benches at the {len(corners)} crossings of {config}")
+        values = read_values(out / "spec" / "values.csv")
+        table = worst([value for value in values if value[0] in ROWS], limits)
+        other_lines, other_missed = others(values, limits)
+        text, missed = render(corners, table, limits, f"``signoff sim`` of the {', '.join(BENCHES)} benches at the {len(corners)} crossings of {config}",
+                              other_lines)
     except CrossingError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
     Path(args.doc).write_text(text)
-    print(f"wrote {args.doc}, {len(missed)} missed")
+    print(f"wrote {args.doc}, {len(missed)} missed, {len(other_missed)} of the project's own rows missed")
     return 0
 
 

@@ -9,6 +9,11 @@ SETTLE_SPAN = 0.02
 DEPARTURE = 1e-3
 MIN_FOLLOW = 0.5
 RING_AFTER = 100e-9
+# the boost's dead zone: the error at which 1 uA leaves or enters PG, on a 10 mV common-mode grid,
+# and the widest dead zone at which the boost is counted as acting (the specification's 200 mV)
+ZONE_CURRENT = 1e-6
+ZONE_GRID = 0.01
+ZONE_WIDEST = 0.2
 MERIT_FROM = 1.5e-6
 MERIT_LOAD_PF = 10.0
 
@@ -331,10 +336,63 @@ def _net(name):
     return re.sub(r"[^0-9a-zA-Z]+", "_", inner).strip("_")
 
 
+def _onset(error, current, threshold):
+    # least positive error at which current first exceeds threshold, between grid points
+    order = np.argsort(error)
+    error, current = error[order], current[order]
+    keep = error >= 0
+    error, current = error[keep], current[keep]
+    above = np.flatnonzero(current > threshold)
+    if above.size == 0:
+        return None
+    k = int(above[0])
+    if k == 0:
+        return float(error[0])
+    return float(np.interp(threshold, [current[k - 1], current[k]], [error[k - 1], error[k]]))
+
+
+def dead_zones(vinn, vinp, into_pg, threshold=ZONE_CURRENT, step=ZONE_GRID):
+    """Each common mode's least error at which the boost sinks (rising) or sources (falling) threshold at PG."""
+    vinn, vinp, into_pg = (np.asarray(v, dtype=float) for v in (vinn, vinp, into_pg))
+    keys = np.round(vinn / step).astype(int)
+    zones = []
+    for key in np.unique(keys):
+        at = keys == key
+        error = vinp[at] - vinn[at]
+        zones.append((key * step, _onset(error, -into_pg[at], threshold), _onset(-error, into_pg[at], threshold)))
+    if len(zones) < 2:
+        raise MeasureError(f"{len(zones)} common modes in the sweep")
+    return zones
+
+
+def zone_figures(zones, vdd, vss=0.0, widest=ZONE_WIDEST):
+    figures = []
+    for index, side in ((1, "rise"), (2, "fall")):
+        found = [(zone[0], zone[index]) for zone in zones if zone[index] is not None]
+        if not found:
+            raise MeasureError(f"no boost on the {side} side at any common mode")
+        least = min(found, key=lambda item: item[1])
+        acting = [vicm for vicm, value in found if value <= widest]
+        if not acting:
+            raise MeasureError(f"the {side} side's dead zone is wider than {widest * 1e3:.0f} mV at every common mode")
+        figures += [(f"zone_{side}_min_mv", least[1] * 1e3), (f"zone_{side}_min_at_v", least[0]),
+                    (f"zone_{side}_max_mv", max(value for _, value in found) * 1e3),
+                    (f"zone_{side}_acting_from_v", min(acting)), (f"zone_{side}_acting_to_v", max(acting))]
+    # how far from its own rail each side stops acting: the rising side from VSS, the falling side from VDD
+    acting = dict(figures)
+    figures += [("zone_rise_gap_v", acting["zone_rise_acting_from_v"] - vss),
+                ("zone_fall_gap_v", vdd - acting["zone_fall_acting_to_v"])]
+    return figures
+
+
 def _report(path, kind):
     wave = read_wave(path)
-    t = _column(wave, "time", path)
     figures = []
+    if kind == "zone":
+        keep = _column(wave, "v(inn)", path) <= _column(wave, "v(vdd)", path) - 0.2 + ZONE_GRID / 2
+        zones = dead_zones(*(_column(wave, name, path)[keep] for name in ("v(inn)", "v(inp)", "i(VPG)")))
+        return zone_figures(zones, float(np.max(_column(wave, "v(vdd)", path))))
+    t = _column(wave, "time", path)
 
     if kind == "slew":
         per_edge, rise, fall = slew_rates(t, _column(wave, "v(inp)", path), _column(wave, "v(out)", path))
@@ -392,7 +450,7 @@ def _report(path, kind):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m macslew.measure")
-    parser.add_argument("kind", choices=("slew", "steps", "merit", "follow", "wake", "reenable"))
+    parser.add_argument("kind", choices=("slew", "steps", "merit", "follow", "wake", "reenable", "zone"))
     parser.add_argument("file", nargs="?")
     args = parser.parse_args(argv)
 

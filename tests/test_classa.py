@@ -215,7 +215,7 @@ def test_document_is_generated_from_the_runs():
 
 
 def test_fixed_current_from_the_two_cells():
-    # 9 and 11 units at 295.64 and 315.7 uA: 10.03 uA a unit, 205.37 uA with none
+    # cells of 9 and 11 units at 295.64 and 315.7 uA: 10.03 uA a unit, 205.37 uA with none
     designs = classa.collect(["tt"], GRID, folder=CASES / "render")
-    assert classa.fixed_overhead(designs, 24.0) == pytest.approx(205.37, abs=0.01)
+    assert classa.fixed_overhead(designs, 24.0, CASES / "cells_9_11") == pytest.approx(205.37, abs=0.01)
     assert designs[1]["fom"] == pytest.approx(7.268 * 10 / 0.29564, abs=0.01)

@@ -97,3 +97,18 @@ def test_config_includes_base_and_lists_corners(tmp_path):
     text = path.read_text()
     assert text.startswith('include = "signoff/macslew.toml"')
     assert text.count("[[corner]]") == 2
+
+
+def test_other_rows_give_both_ends_of_a_band_and_mark_misses(tmp_path):
+    from macslew.crossings import others
+    text = ("row,where,value,unit,netlist\n"
+            "ugb_band,fs_198_cold_high vicm=0.9,26.1,MHz,schematic\n"
+            "ugb_band,fs_162_hot_high vicm=0.9,13.2,MHz,schematic\n"
+            "overshoot,tt_180_hot_low,12,mV,schematic\n"
+            "phase_margin,sf_162_cold_low vicm=0.6,58,deg,schematic\n")
+    limits = {"ugb_band": (10, 20), "overshoot": (None, 50), "phase_margin": (55, None)}
+    lines, missed = others(read_values(write(tmp_path, text)), limits)
+    assert missed == ["ugb_band"]
+    assert lines == ["- overshoot (at most 50): 12 at tt_180_hot_low",
+                     "- ugb_band (at least 10 and at most 20): 13.2 at fs_162_hot_high vicm=0.9, "
+                     "26.1 at fs_198_cold_high vicm=0.9 missed"]

@@ -519,3 +519,45 @@ def test_cli_merit_fails_without_a_quiescent_current(tmp_path, capsys, log):
         (tmp_path / "run.log").write_text(log)
     code, _, _ = run_cli(capsys, "merit", str(path))
     assert code == 1
+
+
+# dead zone of the boost block over the common mode
+
+def _zone_sweep(zone_rise, zone_fall, levels=(0.2, 0.21, 0.22), slope=1e-4):
+    # a boost of 0.1 mS beyond its dead zone, the same at every common mode, so 1 uA
+    # flows 10 mV past the dead zone and the grid points about it are both on the slope
+    vinn, vinp, into_pg = [], [], []
+    for level in levels:
+        for error in np.arange(-0.3, 0.3001, 0.004):
+            vinn.append(level)
+            vinp.append(level + error)
+            current = slope * max(error - zone_rise, 0) - slope * max(-error - zone_fall, 0)
+            into_pg.append(-current)
+    return np.array(vinn), np.array(vinp), np.array(into_pg)
+
+
+def test_dead_zones_interpolate_between_grid_points():
+    zones = measure.dead_zones(*_zone_sweep(0.0905, 0.1203))
+    assert len(zones) == 3
+    for vicm, rise, fall in zones:
+        assert rise == pytest.approx(0.0905 + 0.01, abs=1e-6)
+        assert fall == pytest.approx(0.1203 + 0.01, abs=1e-6)
+
+
+def test_zone_figures_give_least_and_acting_range():
+    vinn, vinp, into_pg = _zone_sweep(0.09, 0.12)
+    wide_vinn, wide_vinp, wide_into = _zone_sweep(0.25, 0.12, levels=(0.23,))
+    zones = measure.dead_zones(np.concatenate([vinn, wide_vinn]), np.concatenate([vinp, wide_vinp]),
+                               np.concatenate([into_pg, wide_into]))
+    figures = dict(measure.zone_figures(zones, vdd=1.8))
+    assert figures["zone_rise_min_mv"] == pytest.approx(100, abs=1e-3)
+    assert figures["zone_rise_max_mv"] == pytest.approx(260, abs=1e-3)
+    assert figures["zone_rise_acting_to_v"] == pytest.approx(0.22)
+    assert figures["zone_rise_gap_v"] == pytest.approx(0.2)
+    assert figures["zone_fall_gap_v"] == pytest.approx(1.8 - 0.23)
+
+
+def test_a_side_without_boost_fails():
+    zones = measure.dead_zones(*_zone_sweep(0.5, 0.12))
+    with pytest.raises(MeasureError):
+        measure.zone_figures(zones, vdd=1.8)
