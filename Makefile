@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/macslew.toml
-BENCHES := slew steps merit ac acboost wake reenable supply follow offset noise nobias block_boost
+BENCHES := slew steps merit ac acboost wake reenable supply follow offset noise nobias block_boost boost_zone
 
 CORNERS := tt,ss_cold,sf_cold,fs_hot,ff_hot
 CORNER ?= tt

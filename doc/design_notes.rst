@@ -800,13 +800,60 @@ specification's plan of sense pairs summed before one mirror a side needs a
 second pair on each side, and with it a tail of its own inside the 10 uA
 standing budget; that is not built.
 
+Dead zone over mismatch
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Over 30 mismatch samples at 0.9 V (``signoff sim signoff/macslew.toml
+block_boost --samples 30``, five corners, schematic, on the kept cells) the
+rising dead zone spans 18.6 to 163 mV (least at sf_cold) and the falling one
+25.0 to 249 mV (least at ff_hot), against 60 to 200 mV; the same samples draw
+5.1 to 12.5 uA standing and leave 5 to 349 fC after turn-off, while the rest
+current into the gates stays under 2.3 nA. The threshold is the pair's
+differential current reaching a sixth of the bleed, 0.83 uA of a 3 uA tail,
+and the load mirrors run in weak inversion, where a few millivolts of
+threshold mismatch move their current by 10 to 20 %; through the 100 kohm
+degeneration that is tens of millivolts of dead zone. Loads of 1/2 (rising)
+and 1/4 (falling) in strong inversion lowered that gain, but their larger
+Vsg put the rising pair's drains at different voltages at high common mode,
+and the boost turned on at rest: 63 uA into NG at ff_hot (block bench, five
+corners), with 288 fC after turn-off at sf_cold. The loads were put back,
+and the dead zone over mismatch stands open in signoff/pending.
+
+Class-A comparison at equal current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The search of ``make classa`` first meets every locked row with 13 source
+units, 36 um of MIM and 13 um of nulling resistor, at 275.3 uA at tt. The
+least-current cell now has those sizes. The equal-current cell has the same
+capacitor and resistor and 12.81 units, set between the search's 12 and 13
+units (266.3 and 275.3 uA) to Macslew's quiescent current; it draws
+273.6 uA against Macslew's 273.4 uA, and misses the rising slew row at
+ss_cold. The script first refused two cells of one source size, because it
+separates the fixed current of the bias block and input stage from the
+output source by the two cells' sizes; with 12.81 and 13 units it can. Its
+test now reads two cells of its own case folder.
+
+Crossings of the second version
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings`` first stopped because ``signoff sim`` exits with 1 when
+any row misses, and the second version's own rows miss at some crossings.
+The script now reads the values of such a run, and lists the project's own
+rows that the same benches judge below the locked rows' table. Every locked
+row holds at the 32 crossings; the rising slew with the boost falls to
+29.3 V/us (sf, 1.62 V, cold, high passives), the overshoot rises to
+96.8 mV (sf, 1.98 V, cold, high), the excursion after 100 ns to 3.04 mV
+(ss, 1.62 V, hot, low) and the unity-gain frequency at 0.9 V to 26.1 MHz
+(fs, 1.98 V, cold, high). Those rows are judged at the five locked corners,
+where they hold; the crossings stand open in signoff/pending.
+
 Rows missed after three attempts
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each row below stands in signoff/pending with its best figure. The
 "committed" row of each table gives the kept cells' figure in
-``signoff run signoff/macslew.toml`` on the working checkout of this
-change (schematic, 2026-12-26).
+``signoff run signoff/macslew.toml`` on the working checkout at commit
+209302f (schematic, 2026-12-26).
 
 Model against the transistors (``model_settle``, at most 15 % at tt). The
 boosted slew ends where the error falls back into the dead zone, about

@@ -244,7 +244,7 @@ Findings on the drawn version and the second-version plan
 
 R17 to R23 concern the drawn first version and R24 to R28 the plan of the
 second version. Figures are schematic figures of ``signoff run
-signoff/macslew.toml`` in the CI run of commit a9fafe8 (2026-12-25) unless a
+signoff/macslew.toml`` in the working checkout at commit 209302f (2026-12-26) unless a
 run is named.
 
 .. list-table::
@@ -262,10 +262,14 @@ run is named.
      - Serious for the product's claim
      - The second version: a slew boost, the bandwidth brought down to
        13 to 17 MHz at 0.9 V, and the output pair sized from its sf_cold
-       current. The supply current is 273.6 uA at tt.
-     - ``make classa`` on the rebuilt class-A cells (Class-A comparison).
-       The rows ``quiescent_current_boost`` (at most 300 uA) and
-       ``slew_merit`` (at least 1300 (V/us)pF/mA: 3365 at tt).
+       current. The supply current is 273.4 uA at tt.
+     - ``make classa`` (Class-A comparison, Findings): at 273.6 uA a
+       class-A amplifier on Macslew's own bias and input stage slews its
+       slower edge at 8.0 V/us at ss_cold and misses the rising slew row,
+       against Macslew's 41.0 V/us at 273.4 uA; the least current at which
+       the class-A amplifier meets every locked row is 275.3 uA. The rows
+       ``quiescent_current_boost`` (at most 300 uA) and ``slew_merit`` (at
+       least 1300 (V/us)pF/mA: 3334 at tt).
    * - R18
      - The whole amplifier's layout is never checked.
      - Serious
@@ -293,7 +297,7 @@ run is named.
      - The cascode generators, the class-AB stacks and the boost hang on the
        unboosted VBN2 and VBP2, and the one-shot feeds only PRE.
      - The reenable bench (EN high 60 ns, low 20 ns, high) with the row
-       ``reenable_overshoot``: 30.6 mV at ff_hot against 50 mV.
+       ``reenable_overshoot``: 45.7 mV at ff_hot against 50 mV.
    * - R23
      - ``make sim`` failed on a fresh clone for want of the GDS.
      - Moderate
@@ -301,7 +305,9 @@ run is named.
      - ``make sim`` in the working checkout: it built the GDS and ran all 13
        benches at tt in 5 min 18 s, and exits with 1 because two rows miss
        at tt (the phase margin with the boost held partway on and the
-       offset stretch row). The two commands were not run on a fresh clone.
+       offset stretch row). That run was before the boost_zone bench was
+       added; ``make sim`` was not run again. The two commands were not run
+       on a fresh clone.
    * - R24
      - A lower output current at the same widths takes the DC gain.
      - Serious
@@ -316,34 +322,40 @@ run is named.
        mirrors turn themselves off with their own current, and bleeds cut
        their tails.
      - ``boost_charge_rise`` and ``boost_charge_fall`` on the block bench:
-       185.3 fC rising at ff_hot, against 175 fC, missed and pending, and
-       119.4 fC falling. ``overshoot``: 22.9 mV at ff_hot.
+       133.6 fC rising and 119.4 fC falling at ff_hot, against 175 fC, since
+       the rising rectifier went to L = 0.75. ``overshoot``: 22.6 mV at
+       ff_hot. Over 30 mismatch samples the rising charge reaches 349 fC at
+       ff_hot (block bench, not a row), open under boost_dead_zone.
    * - R26
      - The partly-on boost adds loop gain that the ac bench never sees.
      - Serious
      - The boost rises over about 0.3 V beyond its dead zone, through
        100 kohm of degeneration.
      - ``phase_margin_boost``: 14.3 deg at sf_cold, missed and pending, with
-       three attempts in the design notes. ``overshoot_small_steps`` and
-       ``ringing_small_steps``: 48.5 mV and 0.46 mV at most.
+       six attempts in the design notes. ``overshoot_small_steps`` and
+       ``ringing_small_steps``: 38.9 mV and 0.47 mV at most.
    * - R27
      - The output-pole budget failed at sf_cold.
      - Serious
      - The output pair was sized from its sf_cold current, with 3.6 pF a
        path and 3 kohm nulling resistors.
-     - ``phase_margin`` and ``phase_margin_target``: 73.9 deg at sf_cold;
+     - ``phase_margin`` and ``phase_margin_target``: 73.8 deg at sf_cold;
        ``phase_margin_mismatch``: 66.5 deg over 30 samples.
    * - R28
      - The wake change did nothing, and the one-shot boosted the boost.
      - Serious
      - VBN2 and VBP2 come from the unboosted IBIN diode, and the boost's
        enable ENB rises only when the one-shot has ended.
-     - The reenable bench above, and ``wake`` (0.305 us at ss_cold).
+     - The reenable bench above, and ``wake`` (0.306 us at ss_cold).
 
 The lesser points of the review: the dead zone on the 10 mV common-mode
-sweep was not run, and over 30 mismatch samples at 0.9 V the block bench
-gives down to 20 mV rising and 25 mV falling against 60 mV (86 to 157 mV
-without mismatch), so it stands open as boost_dead_zone. The unity-gain frequency at 0.2 V with
+sweep is the boost_zone bench, with the rows ``boost_dead_zone_rise`` and
+``boost_dead_zone_fall`` (86.1 and 96.1 mV at least, ff_hot, against
+60 mV) and ``boost_range_rise`` and ``boost_range_fall`` (the boost acts
+from 0.46 V up and up to 0.57 V below VDD at ss_cold, against 0.2 V,
+missed and pending). Over 30 mismatch samples at 0.9 V the block bench
+gives down to 18.6 mV rising and 25.0 mV falling against 60 mV, so it
+stands open as boost_dead_zone. The unity-gain frequency at 0.2 V with
 the PMOS pair alone is 5.4 MHz at ss_cold (ac bench). The bottom mirror was
 rescaled to 33/0.75 at the output NMOS's density, and V(NA) - V(NG) lies
 between -52 and 32 mV over the grid at the five corners (ac bench, nominal).
@@ -352,5 +364,7 @@ The model has a turn-off delay for each direction.
 Runs still to come
 ------------------
 
-The drawn second version (R18 to R21), the datasheet, and the crossings of
-the second version, which wait for its open rows (see the README).
+The drawn second version (R18 to R21) and the datasheet (see the README).
+``make crossings`` ran on the second version: every locked row holds at
+the 32 crossings, and four of the project's own rows miss there (Corner
+crossings).

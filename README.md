@@ -52,27 +52,29 @@ late bias source leaves the output pair off.
 ## Results
 
 The figures are from `signoff run signoff/macslew.toml` on the second
-version (the CI run named below the tables). Every block of the second
-version is simulated from its schematic, with the top cell's estimated wire loads, because each changed
-block lost its layout key: every figure is a **schematic** figure. The last
-line of that run is SIGNOFF OPEN, not a sign-off: every item that fails
-stands in signoff/pending (below). Where a row runs over the common-mode
-grid, the figure given is the least over the grid. The corners are the five
-of the locked specification.
+version, run in the working checkout at commit 209302f (2026-12-26); the
+CI run of the final commit gives the same rows (see the closing note of the
+issue). Every block of the second version is simulated from its schematic,
+with the top cell's estimated wire loads, because each changed block lost
+its layout key: every figure is a **schematic** figure. The last line of
+that run is SIGNOFF OPEN, not a sign-off: every item that fails stands in
+signoff/pending (below). Where a row runs over the common-mode grid, the
+figure given is the least over the grid. The corners are the five of the
+locked specification.
 
 | Row | Limit | Worst figure | Corner | Typical (tt) |
 |---|---|---|---|---|
-| Slew rate, rising | at least 8 V/us | 40.71 V/us | ss_cold | 92.08 V/us |
-| Slew rate, falling | at least 8 V/us | 121.1 V/us | ss_cold | 250.4 V/us |
-| Unity-gain bandwidth at 0.9 V | at least 8 MHz | 13.22 MHz | fs_hot | 16.29 MHz |
-| Phase margin, 0.2 V to VDD-0.2 V | at least 55 deg | 73.91 deg | sf_cold, VDD-0.2 V | 84.29 deg |
-| DC gain, 0.2 V to VDD-0.2 V | at least 66 dB | 72.06 dB | fs_hot, 0.2 V | 83.23 dB |
-| Wake-up to within 10 mV | at most 2 us | 0.305 us | ss_cold | 0.206 us |
-| Power-down current | at most 0.5 uA | 0.177 uA | ff_hot | not judged |
-| Quiescent current | at most 600 uA | 273.6 uA | tt | 273.6 uA |
-| 1 mV settling, woken from sleep, typical | at most 500 ns | 200.4 ns | tt | 200.4 ns |
-| 1 mV settling, woken from sleep, every corner | at most 1000 ns | 273.3 ns | fs_hot | 200.4 ns |
-| Behavioural model against transistors, 1 mV settling | at most 15 % | **32.4 %, missed** | tt | 32.4 % |
+| Slew rate, rising | at least 8 V/us | 41.00 V/us | ss_cold | 91.16 V/us |
+| Slew rate, falling | at least 8 V/us | 121.1 V/us | ss_cold | 250.5 V/us |
+| Unity-gain bandwidth at 0.9 V | at least 8 MHz | 13.23 MHz | fs_hot | 16.29 MHz |
+| Phase margin, 0.2 V to VDD-0.2 V | at least 55 deg | 73.79 deg | sf_cold, VDD-0.2 V | 84.28 deg |
+| DC gain, 0.2 V to VDD-0.2 V | at least 66 dB | 72.05 dB | fs_hot, 0.2 V | 83.23 dB |
+| Wake-up to within 10 mV | at most 2 us | 0.306 us | ss_cold | 0.234 us |
+| Power-down current | at most 0.5 uA | 0.192 uA | ff_hot | not judged |
+| Quiescent current | at most 600 uA | 273.4 uA | tt | 273.4 uA |
+| 1 mV settling, woken from sleep, typical | at most 500 ns | 200.5 ns | tt | 200.5 ns |
+| 1 mV settling, woken from sleep, every corner | at most 1000 ns | 273.3 ns | fs_hot | 200.5 ns |
+| Behavioural model against transistors, 1 mV settling | at most 15 % | **52.1 %, missed** | tt | 52.1 % |
 | Offset sigma, 30 samples (stretch) | at most 4 mV | **4.03 mV, missed** | tt | 4.03 mV |
 | Noise at 1 MHz (stretch) | at most 20 nV/rtHz | 17.31 nV/rtHz | fs_hot | 14.44 nV/rtHz |
 
@@ -80,58 +82,64 @@ The project's own rows, in the same run:
 
 | Row | Limit | Worst figure | Corner |
 |---|---|---|---|
-| Slew rate with the boost, each edge | at least 40 V/us | 40.71 V/us rising | ss_cold |
-| Overshoot on the 0.4 V to 1.4 V step | at most 50 mV | 22.85 mV | ff_hot |
-| Excursion past the final value after 100 ns, that step | at most 1 mV | 0.88 mV | tt |
-| Overshoot on steps of 60 to 600 mV about 0.9 V | at most 50 mV | 48.52 mV | ff_hot |
-| Excursion past the final value after 100 ns, those steps | at most 1 mV | 0.46 mV | sf_cold |
-| Quiescent current of the second version | at most 300 uA | 273.6 uA | tt |
-| Slower edge x 10 pF / quiescent current | at least 1300 (V/us)pF/mA | 3365 | tt |
-| Phase margin with the boost held partway on | at least 45 deg | **14.29 deg, missed** | sf_cold, 0.4 V |
-| Overshoot after a quick re-enable | at most 50 mV | 30.60 mV | ff_hot |
-| Boost alone: charge after turn-off, rising | at most 175 fC | **185.3 fC, missed** | ff_hot |
+| Slew rate with the boost, each edge | at least 40 V/us | 41.00 V/us rising | ss_cold |
+| Overshoot on the 0.4 V to 1.4 V step | at most 50 mV | 22.58 mV | ff_hot |
+| Excursion past the final value after 100 ns, that step | at most 1 mV | 0.89 mV | tt |
+| Overshoot on steps of 60 to 600 mV about 0.9 V | at most 50 mV | 38.87 mV | ff_hot |
+| Excursion past the final value after 100 ns, those steps | at most 1 mV | 0.47 mV | sf_cold |
+| Quiescent current of the second version | at most 300 uA | 273.4 uA | tt |
+| Slower edge x 10 pF / quiescent current | at least 1300 (V/us)pF/mA | 3334 | tt |
+| Phase margin with the boost held partway on | at least 45 deg | **14.30 deg, missed** | sf_cold, 0.4 V |
+| Overshoot after a quick re-enable | at most 50 mV | 45.69 mV | ff_hot |
+| Boost alone: charge after turn-off, rising | at most 175 fC | 133.6 fC | ff_hot |
 | Boost alone: charge after turn-off, falling | at most 175 fC | 119.4 fC | ff_hot |
-| Boost alone: current at a 1 V error, rising and falling | at least 100 uA | 138.4 uA rising | ss_cold |
-| Boost alone: current into PG and NG at rest | at most 20 nA | 0.39 nA | ff_hot |
-| Boost alone: standing current | at most 10 uA | 9.43 uA | ff_hot |
-| Unity-gain bandwidth at 0.9 V, the second version's band | 10 to 20 MHz | 13.22 to 16.63 MHz | fs_hot, tt |
-| Phase margin, target | at least 60 deg | 73.91 deg | sf_cold |
-| DC gain, target | at least 70 dB | 72.06 dB | fs_hot, 0.2 V |
-| Supply current, EN high, IBIAS open or 30 us late | at most 5 uA | 0.48 uA | ff_hot |
+| Boost alone: current at a 1 V error, rising and falling | at least 100 uA | 135.0 uA rising | ss_cold |
+| Boost alone: current into PG and NG at rest | at most 20 nA | 0.45 nA | ff_hot |
+| Boost alone: standing current | at most 10 uA | 9.64 uA | ff_hot |
+| Boost alone: dead zone, 0.2 V to VDD-0.2 V in 10 mV steps | at least 60 mV | 86.1 mV rising, 96.1 mV falling | ff_hot |
+| Boost alone: distance from the rail where the boost stops acting | at most 0.2 V | **0.46 V rising, 0.57 V falling, missed** | ss_cold |
+| Unity-gain bandwidth at 0.9 V, the second version's band | 10 to 20 MHz | 13.23 to 16.63 MHz | fs_hot, tt |
+| Phase margin, target | at least 60 deg | 73.79 deg | sf_cold |
+| DC gain, target | at least 70 dB | 72.05 dB | fs_hot, 0.2 V |
+| Supply current, EN high, IBIAS open or 30 us late | at most 5 uA | 0.50 uA | ff_hot |
 | Output error 29 us after a late bias current | at most 10 mV | 0.039 mV | fs_hot |
 | Voltage left for the outside bias source | at least 0.5 V | 0.888 V | ss_cold |
 | Phase margin at 0.6 V, each of 30 mismatch samples | at least 55 deg | 66.50 deg | sf_cold, sample 19 |
-| DC gain at 0.2 V, each of 30 mismatch samples | at least 66 dB | 68.79 dB | fs_hot, sample 19 |
+| DC gain at 0.2 V, each of 30 mismatch samples | at least 66 dB | 68.78 dB | fs_hot, sample 19 |
 
-The run is `.ci/run` on a clean clone of main at commit a9fafe8, with an
-empty HOME and a copy of ../shared beside it (2026-12-25, 517 s for the
-whole CI run, 244 unit tests passed). In the same run the planted faults were caught: both Miller capacitors on PG
-by the phase margin row, the bias block wired past the bias input switch by
-the power-down row, and the boost's sense inputs swapped by the boost block's
-rising current row. The fourth, the class-AB stack's sink on the cascode line,
-moves the model row, which is missed without it too, so it stands open.
+In the same run the planted faults were caught: both Miller capacitors on
+PG by the phase margin row, the bias block wired past the bias input switch
+by the power-down row, and the boost's sense inputs swapped by the boost
+block's rising current row (the swapped block gives no rising current, so
+the bench's dead-zone measure finds nothing). The fourth, the class-AB
+stack's sink on the cascode line, moves the model row, which is missed
+without it too, so it stands open.
 
-`signoff run signoff/macslew_layout.toml` in the same CI run checks the input,
-class-AB and compensation blocks as layout/macslew.py draws them from their
-second-version netlists, and finds them clean in DRC and matching in LVS, and the dropped via in the input stage
-is caught by LVS. Its block rows still hold the first version's values, so
-the class-AB and compensation rows miss, and the bias and power-down blocks
-are not drawn again. Its last line is SIGNOFF OPEN.
+`signoff run signoff/macslew_layout.toml` in the CI run of commit e606a2b
+checks the input, class-AB and compensation blocks as layout/macslew.py
+draws them from their second-version netlists, and finds them clean in DRC
+and matching in LVS, and the dropped via in the input stage is caught by
+LVS. Its block rows still hold the first version's values, so the class-AB
+and compensation rows miss, and the bias and power-down blocks are not drawn
+again. Its last line is SIGNOFF OPEN. No layout changed since.
 
 ## Open items
 
 signoff/pending, which CI prints, lists every item not met with its reason:
 the layout of the second version, the model row, the phase margin with the
-boost held partway on, the rising turn-off charge at ff_hot, the block rows
-of the layout configuration, the class-AB sink fault, the boost's range and
-dead zone, the least-current class-A cell, the crossings and the datasheet. The design notes record the attempts at each
-missed row. The offset stretch row, at 4.03 mV against 4 mV, gates nothing
-and is printed as missed.
+boost held partway on, the boost's range near each rail, its dead zone over
+mismatch, the block rows of the layout configuration, the class-AB sink
+fault, the crossings and the datasheet. The design notes record the
+attempts at each missed row. The offset stretch row, at 4.03 mV against
+4 mV, gates nothing and is printed as missed.
 
-The boost covers rising steps that end above about 0.8 V and falling steps
-that end below about VDD-0.8 V, which includes the 0.4 V to 1.4 V step.
-Steps wholly inside the other part of the range slew on the input tails
-alone.
+The boost acts (a dead zone of 200 mV or less) on rising outputs from 0.33
+to 0.46 V up and on falling outputs up to 0.2 to 0.57 V below VDD, over the
+corners, which includes the 0.4 V to 1.4 V step. Steps wholly near the rail
+a sense pair cannot follow slew on the input tails alone. Over 30 mismatch
+samples at 0.9 V the dead zone falls to 18.6 mV rising (sf_cold) and 25.0 mV
+falling (ff_hot), and the same samples draw up to 12.5 uA standing and
+leave up to 349 fC after turn-off at ff_hot (block bench).
 
 ## Model, burst replay, class-A comparison and datasheet
 
@@ -143,31 +151,39 @@ error, with its dead zone and soft rise, and each direction's turn-off delay
 are fitted from a run of the boost block alone, and the nulling zero from the
 compensation block. The tails' own slew rates come from a step of the
 amplifier without its boost. On the follow bench at tt the model settles the
-rising edge to 1 mV in 62.4 ns against the transistors' 82.0 ns, and the
-falling edge in 135.5 ns against 200.4 ns, so the model row misses with
-32.4 %. After the boosted fall the transistors' output gates swing past their
-quiescent levels, and the output stalls and moves back up by up to 150 mV
-before it settles; the model does not show that recovery. The design notes
-record the attempts. `make model` runs as before at the five corners.
+rising edge to 1 mV in 39.0 ns against the transistors' 81.5 ns, and the
+falling edge in 136.1 ns against 200.5 ns, so the model row misses with
+52.1 %. In the transistors the boosted slew ends at the dead zone's edge,
+about 0.1 V from the final value, and the output gates, held about the boost
+current times the nulling resistor past the Miller capacitors, recoil when
+it stops; the rest is the loop's own linear settling. The model slews and
+settles without that recoil, and its settling time moves by tens of per
+cent with the turn-off delay. The design notes record eight attempts.
+`make model` was not rerun at the other corners on the final cells.
 
 `make classa` runs two class-A Miller amplifiers built on Macslew's own
 bias block and input stage, with one LVT NMOS common-source output on a PMOS
 source, through the same slew, ac and supply benches at the five corners
-(Class-A comparison, every figure schematic). Its search of output
-sizings first meets every locked row with 13 source units, 36 um of MIM and a
-13 um nulling resistor at 275.3 uA, about Macslew's 273.6 uA. There its
-slower edge is 8.1 V/us at ss_cold, against Macslew's 40.7 V/us, so at equal
-current Macslew's slower edge is five times the class-A amplifier's. The two
-committed class-A cells (239 and 257 uA at tt) were sized on the first
-version's bias block and miss the rising slew row, so the figure of merit in
-the comparison's table (3365 (V/us)pF/mA for Macslew, 278 and 320 for the
-class-A cells) is not at equal current. The least-current cell is not yet
-brought to the search's sizes, and stands open in signoff/pending.
+(Class-A comparison, every figure schematic). Its search of output sizings
+first meets every locked row with 13 source units, 36 um of MIM and a 13 um
+nulling resistor at 275.3 uA, and the least-current cell has those sizes.
+The equal-current cell, at 12.81 units, draws 273.6 uA against Macslew's
+273.4 uA and misses the rising slew row at ss_cold. At equal current the
+class-A amplifier's slower edge is 8.0 V/us at ss_cold against Macslew's
+41.0 V/us, and the figure of merit at tt is 352 (V/us)pF/mA against
+Macslew's 3334. The class-A amplifier needs about Macslew's current just to
+meet the locked rows, and Macslew slews five times faster at it.
 
-`make burst`, `make datasheet` and `make crossings` were not rerun on the
-second version.
-The datasheet, the burst replay plot and the crossings document give the
-first version's figures, and stand open in signoff/pending.
+`make crossings` ran on the second version (Corner crossings): every
+locked row holds at the 32 crossings of process, supply, temperature and
+passives. Four of the project's own rows, judged at the five locked corners
+only, miss at some crossings: the rising slew with the boost (29.3 V/us),
+the overshoot (96.8 mV), the excursion after 100 ns (3.04 mV) and the
+unity-gain frequency's band (26.1 MHz); they stand open under crossings.
+
+`make burst` and `make datasheet` were not rerun on the second version.
+The datasheet and the burst replay plot give the first version's figures,
+and stand open in signoff/pending.
 
 ## Use
 
