@@ -800,6 +800,25 @@ specification's plan of sense pairs summed before one mirror a side needs a
 second pair on each side, and with it a tail of its own inside the 10 uA
 standing budget; that is not built.
 
+One attempt at the range rows split each pair's tail: three units at
+L = 4 (NMOS) and L = 2 (PMOS) into each source, with the two degeneration
+resistors in series between the sources, so that no tail current crosses
+them at balance and the tail keeps 0.15 V more headroom. On the five
+corners (block, zone, slew, small-step and held-boost benches, schematic)
+the rising side then acted from 0.26 to 0.39 V up (gap 0.39 V at ss_cold,
+from 0.46 V) and the falling side to 0.2 to 0.48 V below VDD (from 0.57 V),
+the boost at a 1 V error rose to 182.9 uA rising at ss_cold and the standing
+current fell to 8.9 uA at ff_hot, but the least dead zone fell to 63.4 mV
+(ss_cold, 0.61 V) and the falling slew read 37.9 V/us at ss_cold and
+32.3 V/us at fs_hot. Not kept.
+
+The falling slew row rests on the first dive of the output. On the kept
+cells the boosted fall reaches 0.58 V at ss_cold before the gates recoil
+(slew bench, ss_cold), 20 mV under the step's 80 % point at 0.6 V, and the
+row reads 121.1 V/us; a dive that stops above 0.6 V reads 30 to 40 V/us,
+because the rest of the fall is the slow settling after the recoil. The
+split tails stopped the dive at 0.61 V at ss_cold and 0.62 V at fs_hot.
+
 Dead zone over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -925,6 +944,14 @@ per cent with the fitted turn-off delay.
        0.1 % and -20.0 % at 0.8 V; the output devices' quiescent
        transconductance gives about 0.07 V, where the error is 31 %, so a
        v_ab of 0.5 V would be a fit to the row and was not kept
+   * - 9
+     - In the circuit, anti-parallel LVT PMOS diodes (8/0.35, each in a well
+       on its source) across each nulling resistor, to cut the gates'
+       recoil
+     - 52.1 %
+     - the follow bench's deck at tt, run by hand on a copy of the cells,
+       settled rising in 110.9 ns (against 81.5 ns) and falling in
+       196.3 ns (against 200.5 ns); the model bench not run; not kept
    * - committed
      - The rectifier change above, model as in attempt 4
      -

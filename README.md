@@ -141,6 +141,11 @@ samples at 0.9 V the dead zone falls to 18.6 mV rising (sf_cold) and 25.0 mV
 falling (ff_hot), and the same samples draw up to 12.5 uA standing and
 leave up to 349 fC after turn-off at ff_hot (block bench).
 
+The falling slew row (121.1 V/us at ss_cold) rests on the output's first
+dive: at ss_cold the boosted fall reaches 0.58 V before the output gates
+recoil, 20 mV under the step's 80 % point, and a dive that stops above it
+reads 30 to 40 V/us (design notes).
+
 ## Model, burst replay, class-A comparison and datasheet
 
 The behavioural model (macslew/model.py) is a leaky integrator clipped at the
