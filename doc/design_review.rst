@@ -302,12 +302,13 @@ run is named.
      - ``make sim`` failed on a fresh clone for want of the GDS.
      - Moderate
      - ``make sim`` builds the GDS first.
-     - ``make sim`` in the working checkout: it built the GDS and ran all 13
-       benches at tt in 5 min 18 s, and exits with 1 because two rows miss
-       at tt (the phase margin with the boost held partway on and the
-       offset stretch row). That run was before the boost_zone bench was
-       added; ``make sim`` was not run again. The two commands were not run
-       on a fresh clone.
+     - On a fresh clone of commit 257840a, in a new virtual environment
+       with an empty HOME, ``python3 -m pip install -r requirements.txt``
+       and ``make sim`` ran: the GDS was built and the 14 benches ran at tt
+       in 7 min 37 s; the recipe exits with 1 because four rows miss at tt
+       (the phase margin with the boost held partway on, the offset stretch
+       row and the boost's range on each side). ``make check`` is what CI
+       runs.
    * - R24
      - A lower output current at the same widths takes the DC gain.
      - Serious

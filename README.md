@@ -204,10 +204,15 @@ make check
 
 `make sim` builds the GDS first and then runs every bench at the typical
 corner (`make sim CORNER=sf VDD=1.62 T=-40` picks another locked corner).
-The second version's blocks run from their schematics. It exits with 1
-while any bench misses a row, which at tt is the phase margin with the boost
-held partway on and the offset stretch row. `make check` runs the
-unit tests and then `signoff run` on each configuration in signoff/.
+The second version's blocks run from their schematics. Its recipe exits
+with 1, and make stops with an error, while any bench misses a row. On a
+fresh clone of 257840a, in a new virtual environment with an empty HOME,
+the two lines above ran and `make sim` took 7 min 37 s at tt, with four
+rows missed there: the phase margin with the boost held partway on
+(41.2 deg at 0.5 V), the offset stretch row and the boost's range on each
+side. `make check` runs the unit tests and then `signoff run` on each
+configuration in signoff/; it was not run by hand on that clone (CI runs
+it).
 
 ## Ports
 
