@@ -47,40 +47,40 @@ def netlist():
 
     lines.append("* rising sense, nmos pair on the higher input")
     lines += [
-        mos("XMN1", "RP", "INP", "SA", "VSS", "nfet_01v8_lvt", 2, 0.5, "lvt so it works from 0.8 V, drain straight on the rectifier"),
+        mos("XMN1", "RP", "INP", "SA", "VSS", "nfet_01v8_lvt", 2, 0.5, "lvt, so the rising boost acts from 0.33 to 0.46 V up over the corners (boost_zone bench); drain straight on the rectifier"),
         mos("XMN2", "DB", "INN", "SB", "VSS", "nfet_01v8_lvt", 2, 0.5, "matched to XMN1"),
-        resistor("XRA", "SA", "TN", "about 100 kohm, 3 uA across it sets the soft rise"),
+        resistor("XRA", "SA", "TN", "about 100 kohm, the tail's current across it when steered sets the soft rise"),
         resistor("XRB", "SB", "TN", "matched to XRA"),
     ]
-    lines += bank("XMN3", "TN", "VBN2", "VSS", "VSS", "nfet_01v8", 0.9, 2, 3, "tail, three tenth units, 3 uA")
+    lines += bank("XMN3", "TN", "VBN2", "VSS", "VSS", "nfet_01v8", 0.9, 2, 3, "tail, three units on vbn2, 1.7 to 2.7 uA over the corners (supply bench operating point at 0.9 V)")
     lines += [
         mos("XMP1", "DB", "DB", "VDDB", "VDDB", "pfet_01v8_lvt", 2, 1, "lvt load for drain headroom at 1.4 V, l = 1 so its copy holds at a low vsd"),
         mos("XMP2", "RP", "DB", "VDDB", "VDDB", "pfet_01v8_lvt", 2, 1, "inn side against the inp side at the rectifier"),
-        mos("XMN4", "DB", "VBN2", "VSS", "VSS", "nfet_01v8", 0.42, 8, "0.1 uA keeps the load on while its side is off, so it turns back fast"),
-        mos("XMN14", "RP", "VBN2", "VSS", "VSS", "nfet_01v8", 0.42, 16, "0.05 uA keeps the rectifier just on, so it turns on without slewing its gate; its copies carry six times it into the bleed at rest"),
+        mos("XMN4", "DB", "VBN2", "VSS", "VSS", "nfet_01v8", 0.42, 8, "0.09 to 0.14 uA keeps the load on while its side is off, so it turns back fast"),
+        mos("XMN14", "RP", "VBN2", "VSS", "VSS", "nfet_01v8", 0.42, 16, "0.05 to 0.08 uA keeps the rectifier just on, so it turns on without slewing its gate; its six copies carry about six times it into the bleed at rest"),
         mos("XMP4", "RP", "RP", "VDDB", "VDDB", "pfet_01v8_lvt", 0.5, RECT_L, "rectifier, l = 0.75 turns off fast enough and keeps the copies' leakage at fs_hot and ff_hot in the bleed"),
     ]
     lines += bank("XMP5", "BN", "RP", "VDDB", "VDDB", "pfet_01v8_lvt", 0.5, RECT_L, 6, "gain of 6 into bn")
-    lines += bank("XMN5", "BN", "VBN2", "VSS", "VSS", "nfet_01v8", 0.9, 2, SINK_BLEED, f"{SINK_BLEED} uA bleed, sets the dead zone and takes the lvt copies' leakage")
+    lines += bank("XMN5", "BN", "VBN2", "VSS", "VSS", "nfet_01v8", 0.9, 2, SINK_BLEED, f"{SINK_BLEED} units of bleed, 3.2 to 4.7 uA with the boost on (block bench), set the dead zone and take the lvt copies' leakage")
     lines.append("")
 
     lines.append("* falling sense, pmos pair on the lower input")
     lines += [
-        mos("XMP6", "RN", "INP", "SC", "TP", "pfet_01v8_lvt", 4, 0.5, "lvt so it works up to vdd-0.8 V, bulk on the tail"),
+        mos("XMP6", "RN", "INP", "SC", "TP", "pfet_01v8_lvt", 4, 0.5, "lvt, so the falling boost acts up to 0.2 to 0.57 V below vdd over the corners (boost_zone bench); bulk on the tail"),
         mos("XMP7", "DD", "INN", "SD", "TP", "pfet_01v8_lvt", 4, 0.5, "matched to XMP6"),
-        resistor("XRC", "TP", "SC", "about 100 kohm, 3 uA across it sets the soft rise"),
+        resistor("XRC", "TP", "SC", "about 100 kohm, the tail's current across it when steered sets the soft rise"),
         resistor("XRD", "TP", "SD", "matched to XRC"),
     ]
-    lines += bank("XMP8", "TP", "VBP2", "VDD", "VDD", "pfet_01v8", 2.4, 1, 3, "tail, three tenth units, 3 uA")
+    lines += bank("XMP8", "TP", "VBP2", "VDD", "VDD", "pfet_01v8", 2.4, 1, 3, "tail, three units on vbp2, 3.9 to 4.1 uA at 0.9 V at tt and the hot corners, 1.2 to 1.5 uA at the cold ones, where it has little room (supply bench operating point)")
     lines += [
-        mos("XMN6", "DD", "DD", "VSS", "VSS", "nfet_01v8_lvt", 4, 1, "wide lvt load, drain headroom at 0.2 V common mode"),
+        mos("XMN6", "DD", "DD", "VSS", "VSS", "nfet_01v8_lvt", 4, 1, "wide lvt load for drain headroom at low common mode"),
         mos("XMN7", "RN", "DD", "VSS", "VSS", "nfet_01v8_lvt", 4, 1, "inn side against the inp side at the rectifier"),
-        mos("XMP9", "DD", "VBP2", "VDD", "VDD", "pfet_01v8", 1.2, 4, "0.1 uA keeps the load on while its side is off, so it turns back fast"),
-        mos("XMP14", "RN", "VBP2", "VDD", "VDD", "pfet_01v8", 1.2, 4, "0.1 uA keeps the rectifier just on, so it turns on without slewing its gate"),
+        mos("XMP9", "DD", "VBP2", "VDD", "VDD", "pfet_01v8", 1.2, 4, "0.18 to 0.20 uA keeps the load on while its side is off, so it turns back fast"),
+        mos("XMP14", "RN", "VBP2", "VDD", "VDD", "pfet_01v8", 1.2, 4, "0.18 to 0.20 uA keeps the rectifier just on, so it turns on without slewing its gate"),
         mos("XMN9", "RN", "RN", "VSS", "VSS", "nfet_01v8_lvt", 1, 0.5, "rectifier"),
     ]
     lines += bank("XMN10", "BP", "RN", "VSS", "VSS", "nfet_01v8_lvt", 1, 0.5, 6, "gain of 6 out of bp")
-    lines += bank("XMP10", "BP", "VBP2", "VDD", "VDD", "pfet_01v8", 2.4, 1, SOURCE_BLEED, f"{SOURCE_BLEED} uA bleed, sets the dead zone")
+    lines += bank("XMP10", "BP", "VBP2", "VDD", "VDD", "pfet_01v8", 2.4, 1, SOURCE_BLEED, f"{SOURCE_BLEED} units of bleed, 4.4 to 4.8 uA with the boost on (block bench), set the dead zone")
     lines.append("")
 
     lines.append("* sink mirror, equal currents out of pg and ng")

@@ -819,6 +819,23 @@ row reads 121.1 V/us; a dive that stops above 0.6 V reads 30 to 40 V/us,
 because the rest of the fall is the slow settling after the recoil. The
 split tails stopped the dive at 0.61 V at ss_cold and 0.62 V at fs_hot.
 
+Device comments of the boost
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make op`` does not probe the boost. Its comments gave the design values of
+its tails (3 uA), bleeds (5 and 3 uA) and keep-alives (0.1 uA), taken as
+units of the 10 uA lines. An operating point of the supply bench's deck at
+0.9 V at the five corners (schematic, run by hand on the signoff run's
+decks at 209302f), and of the block bench's with the boost on, read
+otherwise: the NMOS tail's units carry 0.58 to 0.89 uA (1.7 to 2.7 uA in
+all), the PMOS tail's 1.30 to 1.37 uA at tt and the hot corners but 0.40 to
+0.49 uA at ss_cold and sf_cold, where it has little room at 0.9 V, the
+bleeds 3.2 to 4.7 uA (sink side) and 4.4 to 4.8 uA (source side) once on,
+and the PMOS keep-alives 0.18 to 0.20 uA: a unit of 0.9/2 does not carry a
+tenth of what the 9/2 diode on the same line carries. The comments now give
+these ranges, and the pair comments give where each side acts from the
+boost_zone bench.
+
 Dead zone over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -828,8 +845,8 @@ rising dead zone spans 18.6 to 163 mV (least at sf_cold) and the falling one
 25.0 to 249 mV (least at ff_hot), against 60 to 200 mV; the same samples draw
 5.1 to 12.5 uA standing and leave 5 to 349 fC after turn-off, while the rest
 current into the gates stays under 2.3 nA. The threshold is the pair's
-differential current reaching a sixth of the bleed, 0.83 uA of a 3 uA tail,
-and the load mirrors run in weak inversion, where a few millivolts of
+differential current reaching a sixth of the bleed, 0.5 to 0.8 uA of a
+1.7 to 2.7 uA tail (the operating points below), and the load mirrors run in weak inversion, where a few millivolts of
 threshold mismatch move their current by 10 to 20 %; through the 100 kohm
 degeneration that is tens of millivolts of dead zone. Loads of 1/2 (rising)
 and 1/4 (falling) in strong inversion lowered that gain, but their larger
@@ -865,6 +882,17 @@ row holds at the 32 crossings; the rising slew with the boost falls to
 (ss, 1.62 V, hot, low) and the unity-gain frequency at 0.9 V to 26.1 MHz
 (fs, 1.98 V, cold, high). Those rows are judged at the five locked corners,
 where they hold; the crossings stand open in signoff/pending.
+
+Bias and power-down cells of the layout script
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+layout/macslew.py reads the second version's netlists for these two blocks
+too, but its bias drawing places one res_high_po where the unboosted lines
+need two, and its power-down drawing labels none of ENB, VBN2, VBP2, BN and
+BP. A trial ``signoff run --only drc,lvs`` of a scratch configuration
+holding the two cells (2026-12-26) found both clean in DRC and both failing
+LVS on those counts. They stay out of the layout configuration until they
+are drawn again; the fix belongs to the drawing of the second version.
 
 Rows missed after three attempts
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

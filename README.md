@@ -14,7 +14,7 @@ pair for rising outputs and a PMOS pair for falling ones. Inside a dead zone
 of about 90 to 160 mV (block bench at 0.9 V, schematic) it is off; beyond it, it pulls equal currents out of
 PG and NG (or pushes them in) through one mirror for each direction, so the
 class-AB output delivers CL dV/dt on both edges from an idle current of about
-98 uA at tt (make op, schematic). Enable-driven clamps put every bias line and both output gates at a
+98 uA at tt (make op on the cells of e606a2b, schematic; the class-AB block has not changed since). Enable-driven clamps put every bias line and both output gates at a
 rail in power-down. A one-shot boosts the input tails' and top sources' bias
 lines for about 100 to 250 ns on wake-up, while the cascode generators, the
 class-AB stacks and the slew boost hang on unboosted lines, and the boost is
@@ -52,9 +52,9 @@ late bias source leaves the output pair off.
 ## Results
 
 The figures are from `signoff run signoff/macslew.toml` on the second
-version, run in the working checkout at commit 209302f (2026-12-26); the
-CI run of the final commit gives the same rows (see the closing note of the
-issue). Every block of the second version is simulated from its schematic,
+version, run in the working checkout at commit 209302f (2026-12-26);
+`.ci/run` on clean clones of commits 257840a and 7020c27, with an empty
+HOME (553 s and 542 s), printed the same figures for all 40 rows. Every block of the second version is simulated from its schematic,
 with the top cell's estimated wire loads, because each changed block lost
 its layout key: every figure is a **schematic** figure. The last line of
 that run is SIGNOFF OPEN, not a sign-off: every item that fails stands in
@@ -115,13 +115,13 @@ the bench's dead-zone measure finds nothing). The fourth, the class-AB
 stack's sink on the cascode line, moves the model row, which is missed
 without it too, so it stands open.
 
-`signoff run signoff/macslew_layout.toml` in the CI run of commit e606a2b
+`signoff run signoff/macslew_layout.toml` in the CI runs of 257840a and 7020c27
 checks the input, class-AB and compensation blocks as layout/macslew.py
 draws them from their second-version netlists, and finds them clean in DRC
 and matching in LVS, and the dropped via in the input stage is caught by
 LVS. Its block rows still hold the first version's values, so the class-AB
 and compensation rows miss, and the bias and power-down blocks are not drawn
-again. Its last line is SIGNOFF OPEN. No layout changed since.
+again. Its block rows run on the extracted blocks. Its last line is SIGNOFF OPEN.
 
 ## Open items
 
@@ -135,16 +135,21 @@ attempts at each missed row. The offset stretch row, at 4.03 mV against
 
 The boost acts (a dead zone of 200 mV or less) on rising outputs from 0.33
 to 0.46 V up and on falling outputs up to 0.2 to 0.57 V below VDD, over the
-corners, which includes the 0.4 V to 1.4 V step. Steps wholly near the rail
+corners (boost_zone bench in the signoff run above, schematic), which
+includes the 0.4 V to 1.4 V step. Steps wholly near the rail
 a sense pair cannot follow slew on the input tails alone. Over 30 mismatch
 samples at 0.9 V the dead zone falls to 18.6 mV rising (sf_cold) and 25.0 mV
 falling (ff_hot), and the same samples draw up to 12.5 uA standing and
-leave up to 349 fC after turn-off at ff_hot (block bench).
+leave up to 349 fC after turn-off at ff_hot (`signoff sim` of the block
+bench with 30 samples at the five corners on the cells of 209302f,
+schematic).
 
 The falling slew row (121.1 V/us at ss_cold) rests on the output's first
 dive: at ss_cold the boosted fall reaches 0.58 V before the output gates
-recoil, 20 mV under the step's 80 % point, and a dive that stops above it
-reads 30 to 40 V/us (design notes).
+recoil, 20 mV under the step's 80 % point (`signoff sim` of the slew bench
+at ss_cold on the cells of 209302f, schematic), and a dive that stops above
+it reads 30 to 40 V/us (the design notes' split-tail and falling-gain
+runs).
 
 ## Model, burst replay, class-A comparison and datasheet
 
@@ -155,7 +160,8 @@ bias delay and a wake charge on waking. The boost's current against the
 error, with its dead zone and soft rise, and each direction's turn-off delay
 are fitted from a run of the boost block alone, and the nulling zero from the
 compensation block. The tails' own slew rates come from a step of the
-amplifier without its boost. On the follow bench at tt the model settles the
+amplifier without its boost. On the follow bench at tt, in the signoff run
+above (model bench, schematic transistors), the model settles the
 rising edge to 1 mV in 39.0 ns against the transistors' 81.5 ns, and the
 falling edge in 136.1 ns against 200.5 ns, so the model row misses with
 52.1 %. In the transistors the boosted slew ends at the dead zone's edge,
@@ -163,7 +169,7 @@ about 0.1 V from the final value, and the output gates, held about the boost
 current times the nulling resistor past the Miller capacitors, recoil when
 it stops; the rest is the loop's own linear settling. The model slews and
 settles without that recoil, and its settling time moves by tens of per
-cent with the turn-off delay. The design notes record eight attempts.
+cent with the turn-off delay. The design notes record nine attempts.
 `make model` was not rerun at the other corners on the final cells.
 
 `make classa` runs two class-A Miller amplifiers built on Macslew's own
@@ -179,7 +185,8 @@ class-A amplifier's slower edge is 8.0 V/us at ss_cold against Macslew's
 Macslew's 3334. The class-A amplifier needs about Macslew's current just to
 meet the locked rows, and Macslew slews five times faster at it.
 
-`make crossings` ran on the second version (Corner crossings): every
+`make crossings` ran on the second version (Corner crossings, schematic,
+on the cells of 209302f): every
 locked row holds at the 32 crossings of process, supply, temperature and
 passives. Four of the project's own rows, judged at the five locked corners
 only, miss at some crossings: the rising slew with the boost (29.3 V/us),
@@ -255,13 +262,25 @@ are not built.
 The second version is not drawn yet. python3 cells/macslew_boost.py types out
 cells/macslew_boost.spice, whose mirror outputs are banks of equal units.
 
-layout/macslew.py draws the first version's blocks, each as its own cell with
-gdstk, reading every W and L from the block's SPICE file: both input pairs common-centroid with
-dummies, the top sources, bottom mirror and cascodes interdigitated, the
-floating source and control pairs side by side, the output pair multi-finger,
-MIM capacitors, res_high_po with dummies, guard rings and taps, and every
-port labelled on metal. layout/assembly.py places the five cells and draws the
-wires between them. No GDS and no extraction output is committed: CI builds
+layout/macslew.py draws each block as its own cell with gdstk, reading every
+W and L from the block's SPICE file. The input, class-AB and compensation
+cells it writes match their second-version netlists in LVS (layout
+configuration, in the CI runs named under Results). The bias and
+power-down cells it writes fail LVS against their second-version netlists:
+the bias cell lacks one of the two res_high_po the unboosted lines need,
+and the power-down cell has no labels for ENB, VBN2, VBP2, BN and BP (a
+trial `signoff run --only drc,lvs` on the two cells, 2026-12-26; DRC was
+clean). They are not in the layout configuration, and the boost has no
+cell.
+Its placement code orders the fingers so that both input pairs are
+common-centroid with dummies and the top sources, bottom mirror and cascodes
+are interdigitated, places the floating source and control pairs side by
+side, the output pair multi-finger, the MIM capacitors, res_high_po with
+dummies, guard rings and taps, and labels every port on metal. Those
+arrangements are what the code lays out; no script reads them back from the
+GDS yet (the review's R19 and R20 ask for that read-back, open under the
+layout item). layout/assembly.py places the five cells and draws the wires
+between them. No GDS and no extraction output is committed: CI builds
 the GDS from the script.
 
 The design review table is in doc/design_review.rst and the design notes in
