@@ -894,6 +894,17 @@ holding the two cells (2026-12-26) found both clean in DRC and both failing
 LVS on those counts. They stay out of the layout configuration until they
 are drawn again; the fix belongs to the drawing of the second version.
 
+Stale fault patch
+~~~~~~~~~~~~~~~~~
+
+The planted fault that swaps the boost's sense inputs is a patch of
+cells/macslew_boost.py, and its context held the two pairs' comments. When
+those comments were corrected to the operating-point ranges, the patch no
+longer applied and the faults check of the CI run at f1af81f ended in an
+error (SIGNOFF FAIL, CI red). The patch was typed out again from the
+corrected script with the same swap; every planted patch was then checked
+with ``patch --dry-run`` on an export of the tree.
+
 Rows missed after three attempts
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
