@@ -2,8 +2,9 @@
 
 Macslew is a rail-to-rail class-AB buffer amplifier for SKY130. It drives the
 decision-threshold and common-mode lines of a burst-mode optical receiver,
-slews both edges into 10 pF at 40 V/us or more, and sleeps between bursts. It
-runs from 1.62 V to 1.98 V between -40 C and 85 C.
+slews both edges into 10 pF at 40 V/us or more at the five sign-off corners,
+and sleeps between bursts. It runs from 1.62 V to 1.98 V between -40 C and
+85 C.
 
 The amplifier is a two-stage Miller design. Complementary LVT input pairs are
 summed in a folded cascode. A floating class-AB control (two floating LVT
@@ -60,7 +61,8 @@ its layout key: every figure is a **schematic** figure. The last line of
 that run is SIGNOFF OPEN, not a sign-off: every item that fails stands in
 signoff/pending (below). Where a row runs over the common-mode grid, the
 figure given is the least over the grid. The corners are the five of the
-locked specification.
+locked specification. Input steps are driven through 1 kohm with 5 ns
+edges.
 
 | Row | Limit | Worst figure | Corner | Typical (tt) |
 |---|---|---|---|---|
@@ -90,7 +92,7 @@ The project's own rows, in the same run:
 | Quiescent current of the second version | at most 300 uA | 273.4 uA | tt |
 | Slower edge x 10 pF / quiescent current | at least 1300 (V/us)pF/mA | 3334 | tt |
 | Phase margin with the boost held partway on | at least 45 deg | **14.30 deg, missed** | sf_cold, 0.4 V |
-| Overshoot after a quick re-enable | at most 50 mV | 45.69 mV | ff_hot |
+| Overshoot after a quick re-enable (EN low 20 ns, 60 ns into a wake from a rail) | at most 50 mV | 45.69 mV | ff_hot |
 | Boost alone: charge after turn-off, rising | at most 175 fC | 133.6 fC | ff_hot |
 | Boost alone: charge after turn-off, falling | at most 175 fC | 119.4 fC | ff_hot |
 | Boost alone: current at a 1 V error, rising and falling | at least 100 uA | 135.0 uA rising | ss_cold |
@@ -106,6 +108,14 @@ The project's own rows, in the same run:
 | Voltage left for the outside bias source | at least 0.5 V | 0.888 V | ss_cold |
 | Phase margin at 0.6 V, each of 30 mismatch samples | at least 55 deg | 66.50 deg | sf_cold, sample 19 |
 | DC gain at 0.2 V, each of 30 mismatch samples | at least 66 dB | 68.78 dB | fs_hot, sample 19 |
+
+The quick re-enable row covers a low of EN inside the wake only. A 20 ns
+low of EN while the output stands settled at 0.9 V overshoots by 80.0 mV at
+fs_hot and by 49.7 mV at ff_hot (signoff sim of a scratch deck driven as the
+re-enable bench, one amplifier awake 3 us before the low, schematic, cells of
+4498078). With 1 ns input edges the 600 mV fall of the steps bench
+overshoots by 55.9 mV at ff_hot, more than 50 mV (signoff sim of a copy of
+that bench with 1 ns edges, schematic, cells of 4498078).
 
 In the same run the planted faults were caught: both Miller capacitors on
 PG by the phase margin row, the bias block wired past the bias input switch
